@@ -6,23 +6,29 @@ SHELL    := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG   := signoff/cacmar.toml
+CONFIGS  := $(CONFIG) signoff/input_stage.toml signoff/dac_array.toml
 BUILD    := build
 CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 
 SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCH))
 VVP      := $(BUILD)/rtl/search.vvp
+REDUCED   = $(patsubst $(BUILD)/layout/%.gds,$(BUILD)/reduced/%.spice,$(CORE_GDS))
+CORE_GDS := $(BUILD)/layout/dac_array.gds $(BUILD)/layout/input_stage.gds
+
+PYTHON_EXE ?= python3
 
 SENSOR   ?= 20k
 CORNER   ?= tt_1v80_27
 
-.PHONY: all build netlists cosim typ cal results test unit signoff pending \
+.PHONY: all build netlists cosim typ cal crossed results test unit signoff pending \
         core model logic datasheet clean
 
 all: build
 
-build: netlists cosim
+build: netlists cosim $(CORE_GDS) $(REDUCED)
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -46,6 +52,31 @@ $(VVP): rtl/search.sv rtl/search_cosim.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+$(BUILD)/layout/%.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	CORE_CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s $@ || { echo "core.tcl wrote no $@"; exit 1; }
+
+# The channel's transients simulate the core with parallel devices merged and
+# capacitors under 1 fF dropped, from signoff's own extraction.
+$(BUILD)/extracted/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
+	signoff extract signoff/$*.toml $*
+
+$(BUILD)/reduced/%.spice: $(BUILD)/extracted/%.spice scripts/netlist_reduce.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/netlist_reduce.tcl $< $@
+
+# Draws both core cells, checks them (DRC, LVS) and extracts them, then plots them.
+core: $(CORE_GDS) netlists
+	signoff run signoff/dac_array.toml --only drc,lvs,pex
+	signoff run signoff/input_stage.toml --only drc,lvs,pex
+	$(PYTHON_EXE) scripts/layout_plot.py $(BUILD)/layout/dac_array.gds doc/plots/dac_array.png
+	$(PYTHON_EXE) scripts/layout_plot.py $(BUILD)/layout/input_stage.gds doc/plots/input_stage.png
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 typ: build
@@ -60,10 +91,29 @@ cal: build
 	@ohms=$$(tclsh scripts/sensor_value.tcl $(SENSOR)) || exit 2; \
 	  signoff sim $(CONFIG) calibration --corner $(CORNER) --at rsensor=$$ohms
 
+# Each block's shortest bench and the calibration bench at the crossed
+# corners, outside CI. The logs are recorded in the note on crossed corners.
+CROSSED_CORNERS := ff_1v62_85 ss_1v98_m20 ss_rclow_1v62_m20 ff_rchigh_1v98_85
+CROSSED_BENCHES := startup dac dac_noise noise stability second_stage comparator calibration
+CROSSED_LOGS    := $(foreach bench,$(CROSSED_BENCHES),\
+                     $(foreach corner,$(CROSSED_CORNERS),$(BUILD)/crossed/$(bench).$(corner).log))
+
+CROSSED_AT_calibration := --at rsensor=10e3,20e3,40e3
+
+crossed: $(CROSSED_LOGS)
+	@grep -h -E '^row' $^
+
+$(BUILD)/crossed/%.log: build
+	@mkdir -p $(@D)
+	signoff sim benches/crossed.toml $(firstword $(subst ., ,$*)) --samples 0 \
+	  $(CROSSED_AT_$(firstword $(subst ., ,$*))) \
+	  --corner $(lastword $(subst ., ,$*)) --out $(BUILD)/crossed/$* > $@ 2>&1
+
 # The result table of the README, from the last signoff run.
 RUN_NAME ?= signoff run of $(shell date +%Y-%m-%d)
 results:
-	tclsh scripts/results_table.tcl $(BUILD)/signoff/cacmar/spec/values.csv \
+	tclsh scripts/results_table.tcl -runs $(BUILD)/signoff/cacmar/spec \
+	  $(BUILD)/signoff/cacmar/spec/values.csv \
 	  "signoff/cacmar.limits.toml signoff/cacmar.toml" "$(RUN_NAME)" README.md
 
 # ----------------------------------------------------------------------------
@@ -74,8 +124,11 @@ test: unit build signoff
 unit:
 	tclsh tests/run_all.tcl
 
+# Every configuration runs, and the target fails if any of them failed.
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -84,7 +137,7 @@ pending:
 # ----------------------------------------------------------------------------
 # Views not built yet
 # ----------------------------------------------------------------------------
-core model logic datasheet:
+model logic datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 2
 
 clean:

@@ -12,7 +12,7 @@ Cacmar calibration: DAC, sensor, comparator and logic on the loaded sense node
 .control
 save v(vdd) v(sense) v(tone) v(xsys.code4) v(xsys.code3) v(xsys.code2) v(xsys.code1)
 + v(xsys.code0)
-tran 20n 100u
+tran 20n 100u 0 200n
 
 let half = v(vdd)[0] / 2
 meas tran c4 find v(xsys.code4) at = 99.9u

@@ -9,7 +9,12 @@ Cacmar whole channel: calibration, then the 10 kHz tone
 save v(vdd) v(sense) v(outp) v(outn) i(vdd) v(xsys.code4) v(xsys.code3)
 + v(xsys.code2) v(xsys.code1) v(xsys.code0) v(xsys.fast) v(xsys.done)
 + v(xsys.decision)
-tran 20n 300u 0 100n
+
+* The fast loop tracks the tone, so the gate keeps the tone's value at the
+* moment fast falls. The tone is phased to cross zero there (80.5 us), so the
+* output offset below is the channel's own.
+alter @vtone[sin] = [ 0 1m 10k 0 0 70.2 ]
+tran 20n 300u 0 200n
 
 * sense at each decision, just before the comparator fires
 let half = v(vdd)[0] / 2

@@ -7,6 +7,8 @@ Cacmar whole channel from a supply ramp: calibration and first tone periods
 
 .include $ROOT/spice/cacmar_system.sp
 .option method = gear
+* KLU: Sparse 1.3 factors the extracted core four times slower
+.options klu
 .param rsensor = 20k
 
 * ----------------------------------------------------------------------------

@@ -122,22 +122,29 @@ destroy all
 * ----------------------------------------------------------------------------
 * Gain at a 25 mV input offset
 * ----------------------------------------------------------------------------
-* Both gains are incremental, taken at 10 kHz about each operating point.
-save v(outp) v(outn)
+* On the copy biased by bias_core, as in the channel. The tail of the first
+* copy is a fixed current, which at a crossed corner (ff, high resistors) puts
+* a larger drop on the loads than the channel ever sees and drives the pair
+* into triode. Both gains are incremental, taken at 10 kHz about each
+* operating point.
+alter vdiff ac = 0
+alter vdiff_core ac = 1
+save v(outp_core) v(outn_core)
 ac lin 1 10k 10k
-let gain_zero = mag(v(outp) - v(outn))
+let gain_zero = mag(v(outp_core) - v(outn_core))
 set gain_zero = "$&gain_zero"
-alter vdiff dc = 0.025
+alter vdiff_core dc = 0.025
 ac lin 1 10k 10k
-let gain_error_25mv_pct = 100 * (mag(v(outp) - v(outn)) / $gain_zero - 1)
+let gain_error_25mv_pct = 100 * (mag(v(outp_core) - v(outn_core)) / $gain_zero - 1)
 echo "gain_error_25mv_pct = $&gain_error_25mv_pct"
-alter vdiff dc = -0.025
+alter vdiff_core dc = -0.025
 ac lin 1 10k 10k
-let gain_error_m25mv_pct = 100 * (mag(v(outp) - v(outn)) / $gain_zero - 1)
+let gain_error_m25mv_pct = 100 * (mag(v(outp_core) - v(outn_core)) / $gain_zero - 1)
 echo "gain_error_m25mv_pct = $&gain_error_m25mv_pct"
-alter vdiff dc = 0
+alter vdiff_core dc = 0
+alter vdiff_core ac = 0
+alter vdiff ac = 1
 destroy all
-
 * ----------------------------------------------------------------------------
 * Input-referred noise at 20 kHz
 * ----------------------------------------------------------------------------

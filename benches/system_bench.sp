@@ -5,6 +5,8 @@
 .include $ROOT/spice/cacmar_system.sp
 .param rsensor = 20k
 .option method = gear
+* KLU: Sparse 1.3 factors the extracted core four times slower
+.options klu
 
 * ----------------------------------------------------------------------------
 * Supplies and bench sources

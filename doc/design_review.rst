@@ -4,7 +4,7 @@ Design review
 1 Scope
 -------
 
-The plan of the channel was reviewed before design by reviewers who had no part in it and worked from the specification, the plan and the locked limits alone. They worked concrete cases by hand and reported only faults with a failing case. A second reading of the plan added one case on power-up. Each finding below names the test or run of this project that covers it. Figures are from the schematic with estimated wire loads, in the runs named.
+The plan of the channel was reviewed before design by reviewers who had no part in it and worked from the specification, the plan and the locked limits alone. They worked concrete cases by hand and reported only faults with a failing case. A second reading of the plan added one case on power-up. The first cut was then read as at a design review (section 3), and the changes made for it were reviewed once more, by a reviewer who had no part in them, before the core was drawn (section 4). Each finding names the test or run of this project that covers it. Figures in section 2 are from the schematic with estimated wire loads. Figures in sections 3 and 4 are from the schematic, in the scratch and bench runs named, unless they say extracted.
 
 2 Findings
 ----------
@@ -60,3 +60,89 @@ The findings and the coverage in this project are listed in the table below.
      - After power-up the 1 uA reference alone must pull the 100 pF filter capacitor down from vdd, which takes about 400 us, while the search ends 15 us after reset. Every bit is kept and code 31 settles near 545 mV.
      - The gate line is driven by a switched follower from the reference node while `done` is low, so the DAC settles within 22 us of the start of the ramp. `rst_n` must be held low for at least 1 ms after `vdd` and `iref` are valid, which also covers the filters of `vcasn` and `von`.
      - `dac` bench prints `t_settle_us` (12.3 to 21.8 us, row `dac_settling`). `ramp` bench with the 1 ms hold at every corner (rows `ramp_calibration` and `ramp_function`).
+
+3 Review of the first cut
+-------------------------
+
+The first cut was read as at a design review: netlists, benches, the typical waveforms and the figures of a clean-clone sign-off run. The findings and their repairs are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R8
+     - high
+     - The channel is not settled when `done` rises. The channel bench showed 139 to 195 mV at the output 120 to 220 us after `done`. The two transconductors nulled 12 to 20 mV apart in `vop - von`.
+     - One input pair for both modes, standard-threshold diode loads, drains of every mirror pair at the gate voltage, narrow open switches with the sink switch's far side held at vdd. The DAC follower is always on and sits ahead of its filter. The channel bench phases its tone to cross zero when `fast` falls. Causes and figures are in the note on the servo hand-over.
+     - Row `output_offset` on the channel bench at every corner and sensor (-25 to 25 mV). The spread over ten mismatch samples is in the note on the servo hand-over.
+   * - R9
+     - medium
+     - `Cin` was 13.6 pF against a 30 pF C1, and M1's 30 uA took the power to 103 uW at tt_1v80_27.
+     - C1 60 pF, M1 4000/0.5 um at 20 uA, load 30 kOhm, from a `.noise` sweep at ff_1v98_85 (note on the input device and coupling capacitor sizes).
+     - `noise` bench (`vn_20k` 10.7, 10.0 and 11.5 nV/rtHz at tt, ss and ff), `ac` bench (`cin_pf` about 9 pF), row `power` (88 uW at tt_1v80_27 in the channel bench).
+   * - R10
+     - medium
+     - The start-up bench loaded the bias core with a replica resistor and diodes, and its 1 ms ramp had no row.
+     - The bench now ramps the whole channel in its reset state (`fast` high).
+     - Rows `startup` and `startup_slow` at every corner.
+   * - R11
+     - low
+     - The comparator offset was run at the typical corner alone. Run at ff_1v98_85 it gave a sigma of 2.60 mV, over the 2.5 mV budget.
+     - Input pair of 100 um2 a side and 4/1 um latch devices (note on the comparator offset at every corner).
+     - Row `comparator_offset` with ten samples at every corner (1.34, 1.10 and 1.80 mV).
+   * - R12
+     - low
+     - The technique bench compared 96 um2 degenerated units with 25 um2 bare ones.
+     - Bare units of 96 um2 (2.5/38.4 um, two devices in series), thermal and flicker parts printed for the bare array.
+     - `dac_technique` bench, row `technique_noise_ratio` (1.29 to 1.55).
+
+4 Review of the changes
+-----------------------
+
+The repairs for R8 and R9 changed the feedback OTA, the DAC reference, C1 and M1, and the search's reset state. They were reviewed once before the core was drawn. The reviewer's failing cases and what was done are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - medium
+     - The always-on DAC follower pulled the gate line up with its tail alone. Switching in code 16 pulled the line down 32 mV at ff_1v98_85, it recovered with about 10 us against 2.5 us per trial, and the search ended at code 26 (238.3 mV) with the 10 kOhm sensor where code 27 (245.8 mV) was right.
+     - Each code line puts back the charge its units kick onto the gate line, through 0.22 pF of MIM a unit in `bias_dac`. A stronger tail switched with `cmp_enable` was tried and dropped, because it moved the follower's offset by 13 mV when it switched.
+     - Scratch DAC run with the search's code sequence: the gate line is within 2.2 mV of its settled level at every decision at tt, ss and ff. Channel bench at ff_1v98_85 with 10 kOhm ends at code 27 (245.7 mV).
+   * - V2
+     - medium
+     - With ten mismatch samples the nulls of `vop - von` spread with a sigma of 2.2 to 3.3 mV, 16 to 24 mV at the output, so 2 to 5 of 10 dies leave more than 25 mV after `done`.
+     - Larger diode loads and pair were tried and dropped, because they cut the fast-mode phase margin with 40 kOhm to 45 deg. The spread is recorded and held by the second stage's linear range (25 mV at its input).
+     - The note on the servo hand-over gives the per-sample output offsets. Row `loop_phase_margin_fast_40k`.
+   * - V3
+     - medium
+     - The planted M1 width fault no longer applied to the resized input stage, and the drawn stage is simulated as extracted.
+     - The circuit fault is now a dropped digit in the second stage's degeneration resistors.
+     - `[[fault]]` on row `gain`.
+   * - V4
+     - low
+     - The start-up bench held `fast` low, while the reset state now has it high.
+     - `fast` is held high through 1 kOhm.
+     - Rows `startup` and `startup_slow`.
+   * - V5
+     - low
+     - Labels of the fast branch in the OTA schematic gave 4:1 and 12 uS where the branch is 2:1.
+     - Labels corrected.
+     - None beyond reading.
+   * - V6
+     - low
+     - At ff_1v98_85 with 40 kOhm the comparator's clock kick leaves the last decision about 4 mV low, and the element ends at 253.6 mV, above the 250 mV target. The first cut shows the same at about 3.3 mV.
+     - None. The kick recovers with 40 kOhm and the sense node's 11 pF, and the 265 mV limit holds.
+     - Rows `calibration` and `calibration_mismatch` with the 40 kOhm sensor at every corner.
+

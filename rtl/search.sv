@@ -29,6 +29,8 @@ module search (
     logic [1:0] phase;
     logic [5:0] settle_count;
 
+    // The servo runs in fast-settle mode through reset, so the gate of the
+    // input device is at its operating point when the search starts.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= START;
@@ -36,7 +38,7 @@ module search (
             trial        <= '0;
             phase        <= '0;
             settle_count <= '0;
-            fast         <= 1'b0;
+            fast         <= 1'b1;
             cmp_enable   <= 1'b0;
             done         <= 1'b0;
         end else begin
@@ -46,6 +48,7 @@ module search (
                     trial      <= 5'b10000;
                     code       <= 5'b10000;
                     phase      <= '0;
+                    fast       <= 1'b0;
                     cmp_enable <= 1'b1;
                 end
 

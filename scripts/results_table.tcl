@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
 # results_table.tcl : datasheet result table from signoff figures
 # ----------------------------------------------------------------------------
-# Usage: tclsh results_table.tcl VALUES_CSV "LIMITS_TOML ..." RUN_NAME ?DOCUMENT?
+# Usage: tclsh results_table.tcl ?-runs DIR? VALUES_CSV "LIMITS_TOML ..." RUN_NAME ?DOCUMENT?
 # Each row gives the range of its figure at each corner, over sensors and
 # mismatch samples, and the netlist the figures came from. With DOCUMENT the
 # table replaces the lines between its two result markers, else it is printed.
+# With -runs, the cells that the bench of each row simulated as extracted are
+# read from its run folders, because a run of kind models calls every figure
+# schematic.
 
 package require csv
 
@@ -63,6 +66,9 @@ proc results_table::read_limits {text} {
         set line [string trim $line]
         if {$line eq {[[spec]]}} { set row ""; continue }
         if {[regexp {^name\s*=\s*"([^"]+)"} $line -> name]} { set row $name; continue }
+        if {$row ne "" && [regexp {^figure\s*=\s*"([^".]+)\.[^"]+"} $line -> bench]} {
+            dict set limits $row bench $bench
+        }
         if {$row ne "" && [regexp {^(min|max)\s*=\s*([-0-9.e]+)} $line -> bound value]} {
             dict set limits $row $bound $value
         }
@@ -87,7 +93,28 @@ proc results_table::limit_text {limits row} {
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
-proc results_table::table {figures limits run} {
+# Cells that signoff marked "extracted by" in the cells of every run folder of
+# a bench, or an error where the bench left no run folder.
+proc results_table::extracted_cells {runs bench} {
+    set files [glob -nocomplain -directory [file join $runs $bench] */cells.spice]
+    if {[llength $files] == 0} { error "no run folder of bench $bench in $runs" }
+    set cells {}
+    foreach file $files {
+        foreach line [split [slurp $file] \n] {
+            if {[regexp {^\* (\S+), extracted by } $line -> cell]} { lappend cells $cell }
+        }
+    }
+    return [lsort -unique $cells]
+}
+
+proc results_table::source {limits row netlists runs} {
+    if {$runs eq "" || ![dict exists $limits $row bench]} { return [join $netlists {, }] }
+    set cells [extracted_cells $runs [dict get $limits $row bench]]
+    if {[llength $cells] == 0} { return [join $netlists {, }] }
+    return "[join $netlists {, }], [join $cells { and }] extracted"
+}
+
+proc results_table::table {figures limits run {runs ""}} {
     variable corners
     set out {}
     lappend out "| Row | Limit | Unit | [join $corners { | }] | Source |"
@@ -97,7 +124,7 @@ proc results_table::table {figures limits run} {
         set cells {}
         foreach corner $corners { lappend cells [span $entries $corner] }
         set netlists [lsort -unique [lmap entry $entries { lindex $entry 3 }]]
-        lappend out "| $row | [limit_text $limits $row] | $unit | [join $cells { | }] | [join $netlists {, }], $run |"
+        lappend out "| $row | [limit_text $limits $row] | $unit | [join $cells { | }] | [source $limits $row $netlists $runs], $run |"
     }
     return [join $out \n]
 }
@@ -121,14 +148,19 @@ proc results_table::slurp {path} {
 }
 
 proc results_table::main {arguments} {
+    set runs ""
+    if {[lindex $arguments 0] eq "-runs"} {
+        set runs [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
     if {[llength $arguments] ni {3 4}} {
-        error "usage: results_table.tcl VALUES_CSV \"LIMITS_TOML ...\" RUN_NAME ?DOCUMENT?"
+        error "usage: results_table.tcl ?-runs DIR? VALUES_CSV \"LIMITS_TOML ...\" RUN_NAME ?DOCUMENT?"
     }
     lassign $arguments values_path limits_paths run document
     set figures [read_values [slurp $values_path]]
     set text ""
     foreach path $limits_paths { append text [slurp $path] \n }
-    set table [table $figures [read_limits $text] $run]
+    set table [table $figures [read_limits $text] $run $runs]
     if {$document eq ""} {
         puts $table
         return

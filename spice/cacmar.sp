@@ -27,16 +27,18 @@ xcore  vdd vss sense outp outn iref vtarget clk
 * sensor bias
 xdac   vdd vss iref done code4 code3 code2 code1 code0 sense bias_dac
 
-* coupling capacitor C1, 30 pF
-xc1    c1_top sense sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=20 m=20
+* coupling capacitor C1, 60 pF
+xc1    c1_top sense sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=40 m=40
 * bottom plate to substrate, wire estimate
-cbot   sense vss 600f
+cbot   sense vss 1.2p
 
 * amplifier
 xbias  vdd vss irep iota iss vcasn bias_core
 xin    vdd vss gate vcasn vop input_stage
 xota   vdd vss vop ota_out von fast done irep iota feedback_ota
 xss    vdd vss vop von outp outn iss second_stage
+* vop from the drawn input stage to the OTA and second stage, wire estimate
+cvop   vop vss 100f
 
 * calibration
 xcmp   vdd vss sense vtarget clk cmp_enable decision comparator

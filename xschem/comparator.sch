@@ -65,34 +65,34 @@ C {lab_pin.sym} 1420 -870 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 1380 -900 0 0 {name=l35 lab=disable}
 C {lab_pin.sym} 1420 -900 0 1 {name=l36 lab=vdd}
 T {about 4 uA, on whenever enabled, so no channel forms at the clock edge} 1470 -920 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -700 0 0 {name=M_INP L=5 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -700 0 0 {name=M_INP L=5 W=20 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -730 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 1120 -670 0 1 {name=l38 lab=drain_p}
 C {lab_pin.sym} 1080 -700 0 0 {name=l39 lab=inp}
 C {lab_pin.sym} 1120 -700 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -700 0 0 {name=M_INN L=5 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -700 0 0 {name=M_INN L=5 W=20 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -730 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 1720 -670 0 1 {name=l42 lab=drain_n}
 C {lab_pin.sym} 1680 -700 0 0 {name=l43 lab=inn}
 C {lab_pin.sym} 1720 -700 0 1 {name=l44 lab=vdd}
-T {50 um2 a side, 1.5 mV offset sigma from the pair} 1770 -720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=M_LATP_P L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {100 um2 a side, since 50 um2 gave 2.6 mV of offset sigma at ff} 1770 -720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 0 {name=M_LATP_P L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -530 0 1 {name=l45 lab=drain_p}
 C {lab_pin.sym} 1120 -470 0 1 {name=l46 lab=latch_p}
 C {lab_pin.sym} 1080 -500 0 0 {name=l47 lab=latch_n}
 C {lab_pin.sym} 1120 -500 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -500 0 0 {name=M_LATP_N L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -500 0 0 {name=M_LATP_N L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -530 0 1 {name=l49 lab=drain_n}
 C {lab_pin.sym} 1720 -470 0 1 {name=l50 lab=latch_n}
 C {lab_pin.sym} 1680 -500 0 0 {name=l51 lab=latch_p}
 C {lab_pin.sym} 1720 -500 0 1 {name=l52 lab=vdd}
 T {long latch devices keep their offset small} 1770 -520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=M_LATN_P L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=M_LATN_P L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l53 lab=latch_p}
 C {lab_pin.sym} 1120 -270 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 1080 -300 0 0 {name=l55 lab=latch_n}
 C {lab_pin.sym} 1120 -300 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=M_LATN_N L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=M_LATN_N L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -330 0 1 {name=l57 lab=latch_n}
 C {lab_pin.sym} 1720 -270 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1680 -300 0 0 {name=l59 lab=latch_p}

@@ -17,19 +17,19 @@ C {ipin.sym} -500 -1000 0 0 {name=p7 lab=code2}
 C {ipin.sym} -500 -950 0 0 {name=p8 lab=code1}
 C {ipin.sym} -500 -900 0 0 {name=p9 lab=code0}
 C {opin.sym} -500 -850 0 0 {name=p10 lab=out}
-C {sky130_fd_pr/res_high_po.sym} 0 -1100 0 0 {name=RU4A[15:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -1100 0 0 {name=RU4A[15:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -1130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -1070 0 1 {name=l2 lab=u4a[15:0]}
 C {lab_pin.sym} -20 -1100 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -900 0 0 {name=RU4B[15:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -900 0 0 {name=RU4B[15:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -930 0 1 {name=l4 lab=u4a[15:0]}
 C {lab_pin.sym} 0 -870 0 1 {name=l5 lab=u4b[15:0]}
 C {lab_pin.sym} -20 -900 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -700 0 0 {name=RU4C[15:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -700 0 0 {name=RU4C[15:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -730 0 1 {name=l7 lab=u4b[15:0]}
 C {lab_pin.sym} 0 -670 0 1 {name=l8 lab=u4c[15:0]}
 C {lab_pin.sym} -20 -700 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=RU4D[15:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=RU4D[15:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -530 0 1 {name=l10 lab=u4c[15:0]}
 C {lab_pin.sym} 0 -470 0 1 {name=l11 lab=u4s[15:0]}
 C {lab_pin.sym} -20 -500 0 0 {name=l12 lab=vss}
@@ -44,19 +44,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l18 lab=code4}
 C {lab_pin.sym} 20 30 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l20 lab=vss}
 T {bit 4: 16 units} -60 -1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -1100 0 0 {name=RU3A[7:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -1100 0 0 {name=RU3A[7:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -1130 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 400 -1070 0 1 {name=l22 lab=u3a[7:0]}
 C {lab_pin.sym} 380 -1100 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -900 0 0 {name=RU3B[7:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -900 0 0 {name=RU3B[7:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -930 0 1 {name=l24 lab=u3a[7:0]}
 C {lab_pin.sym} 400 -870 0 1 {name=l25 lab=u3b[7:0]}
 C {lab_pin.sym} 380 -900 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -700 0 0 {name=RU3C[7:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -700 0 0 {name=RU3C[7:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -730 0 1 {name=l27 lab=u3b[7:0]}
 C {lab_pin.sym} 400 -670 0 1 {name=l28 lab=u3c[7:0]}
 C {lab_pin.sym} 380 -700 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=RU3D[7:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=RU3D[7:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -530 0 1 {name=l30 lab=u3c[7:0]}
 C {lab_pin.sym} 400 -470 0 1 {name=l31 lab=u3s[7:0]}
 C {lab_pin.sym} 380 -500 0 0 {name=l32 lab=vss}
@@ -71,19 +71,19 @@ C {lab_pin.sym} 380 0 0 0 {name=l38 lab=code3}
 C {lab_pin.sym} 420 30 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 420 0 0 1 {name=l40 lab=vss}
 T {bit 3: 8 units} 340 -1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -1100 0 0 {name=RU2A[3:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -1100 0 0 {name=RU2A[3:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -1130 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 800 -1070 0 1 {name=l42 lab=u2a[3:0]}
 C {lab_pin.sym} 780 -1100 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -900 0 0 {name=RU2B[3:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -900 0 0 {name=RU2B[3:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -930 0 1 {name=l44 lab=u2a[3:0]}
 C {lab_pin.sym} 800 -870 0 1 {name=l45 lab=u2b[3:0]}
 C {lab_pin.sym} 780 -900 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -700 0 0 {name=RU2C[3:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -700 0 0 {name=RU2C[3:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -730 0 1 {name=l47 lab=u2b[3:0]}
 C {lab_pin.sym} 800 -670 0 1 {name=l48 lab=u2c[3:0]}
 C {lab_pin.sym} 780 -700 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -500 0 0 {name=RU2D[3:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -500 0 0 {name=RU2D[3:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -530 0 1 {name=l50 lab=u2c[3:0]}
 C {lab_pin.sym} 800 -470 0 1 {name=l51 lab=u2s[3:0]}
 C {lab_pin.sym} 780 -500 0 0 {name=l52 lab=vss}
@@ -98,19 +98,19 @@ C {lab_pin.sym} 780 0 0 0 {name=l58 lab=code2}
 C {lab_pin.sym} 820 30 0 1 {name=l59 lab=tail}
 C {lab_pin.sym} 820 0 0 1 {name=l60 lab=vss}
 T {bit 2: 4 units} 740 -1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -1100 0 0 {name=RU1A[1:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -1100 0 0 {name=RU1A[1:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -1130 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1200 -1070 0 1 {name=l62 lab=u1a[1:0]}
 C {lab_pin.sym} 1180 -1100 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -900 0 0 {name=RU1B[1:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -900 0 0 {name=RU1B[1:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -930 0 1 {name=l64 lab=u1a[1:0]}
 C {lab_pin.sym} 1200 -870 0 1 {name=l65 lab=u1b[1:0]}
 C {lab_pin.sym} 1180 -900 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -700 0 0 {name=RU1C[1:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -700 0 0 {name=RU1C[1:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -730 0 1 {name=l67 lab=u1b[1:0]}
 C {lab_pin.sym} 1200 -670 0 1 {name=l68 lab=u1c[1:0]}
 C {lab_pin.sym} 1180 -700 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -500 0 0 {name=RU1D[1:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -500 0 0 {name=RU1D[1:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -530 0 1 {name=l70 lab=u1c[1:0]}
 C {lab_pin.sym} 1200 -470 0 1 {name=l71 lab=u1s[1:0]}
 C {lab_pin.sym} 1180 -500 0 0 {name=l72 lab=vss}
@@ -125,19 +125,19 @@ C {lab_pin.sym} 1180 0 0 0 {name=l78 lab=code1}
 C {lab_pin.sym} 1220 30 0 1 {name=l79 lab=tail}
 C {lab_pin.sym} 1220 0 0 1 {name=l80 lab=vss}
 T {bit 1: 2 units} 1140 -1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -1100 0 0 {name=RU0A W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -1100 0 0 {name=RU0A W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -1130 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1600 -1070 0 1 {name=l82 lab=u0a}
 C {lab_pin.sym} 1580 -1100 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 -900 0 0 {name=RU0B W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -900 0 0 {name=RU0B W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -930 0 1 {name=l84 lab=u0a}
 C {lab_pin.sym} 1600 -870 0 1 {name=l85 lab=u0b}
 C {lab_pin.sym} 1580 -900 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 -700 0 0 {name=RU0C W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -700 0 0 {name=RU0C W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -730 0 1 {name=l87 lab=u0b}
 C {lab_pin.sym} 1600 -670 0 1 {name=l88 lab=u0c}
 C {lab_pin.sym} 1580 -700 0 0 {name=l89 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 -500 0 0 {name=RU0D W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -500 0 0 {name=RU0D W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -530 0 1 {name=l90 lab=u0c}
 C {lab_pin.sym} 1600 -470 0 1 {name=l91 lab=u0s}
 C {lab_pin.sym} 1580 -500 0 0 {name=l92 lab=vss}
@@ -152,15 +152,15 @@ C {lab_pin.sym} 1580 0 0 0 {name=l98 lab=code0}
 C {lab_pin.sym} 1620 30 0 1 {name=l99 lab=tail}
 C {lab_pin.sym} 1620 0 0 1 {name=l100 lab=vss}
 T {bit 0: 1 unit} 1540 -1240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 -1100 0 0 {name=RBA[3:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -1100 0 0 {name=RBA[3:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -1130 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 2000 -1070 0 1 {name=l102 lab=ba[3:0]}
 C {lab_pin.sym} 1980 -1100 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 -900 0 0 {name=RBB[3:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -900 0 0 {name=RBB[3:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -930 0 1 {name=l104 lab=ba[3:0]}
 C {lab_pin.sym} 2000 -870 0 1 {name=l105 lab=bb[3:0]}
 C {lab_pin.sym} 1980 -900 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 -700 0 0 {name=RBC[3:0] W=0.69 L=494 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -700 0 0 {name=RBC[3:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -730 0 1 {name=l107 lab=bb[3:0]}
 C {lab_pin.sym} 2000 -670 0 1 {name=l108 lab=bs}
 C {lab_pin.sym} 1980 -700 0 0 {name=l109 lab=vss}
@@ -194,16 +194,3 @@ T {Cascode in weak inversion at L=0.35.
 Its low Vsg leaves each unit 0.22 V
 of Vds at ss with casc at the
 reference diode level.} 2480 150 0 0 0.25 0.25 {}
-C {capa.sym} 2400 500 0 0 {name=CW1 m=1 value=60f}
-C {lab_pin.sym} 2400 470 0 1 {name=l122 lab=tail}
-C {lab_pin.sym} 2400 530 0 1 {name=l123 lab=vss}
-C {capa.sym} 2600 500 0 0 {name=CW2 m=1 value=150f}
-C {lab_pin.sym} 2600 470 0 1 {name=l124 lab=gate}
-C {lab_pin.sym} 2600 530 0 1 {name=l125 lab=vss}
-C {capa.sym} 2800 500 0 0 {name=CW3 m=1 value=30f}
-C {lab_pin.sym} 2800 470 0 1 {name=l126 lab=casc}
-C {lab_pin.sym} 2800 530 0 1 {name=l127 lab=vss}
-C {capa.sym} 3000 500 0 0 {name=CW4 m=1 value=50f}
-C {lab_pin.sym} 3000 470 0 1 {name=l128 lab=out}
-C {lab_pin.sym} 3000 530 0 1 {name=l129 lab=vss}
-T {wire estimates} 2400 580 0 0 0.3 0.3 {}

@@ -12,37 +12,27 @@ C {iopin.sym} -360 -480 0 0 {name=p2 lab=vss}
 C {ipin.sym} -360 -440 0 0 {name=p3 lab=gate}
 C {ipin.sym} -360 -400 0 0 {name=p4 lab=vcasn}
 C {opin.sym} -320 -360 0 0 {name=p5 lab=vop}
-C {sky130_fd_pr/res_high_po.sym} 100 -480 0 0 {name=RL[5:0] W=1.41 L=519 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -480 0 0 {name=RL[3:0] W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -510 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 100 -450 0 1 {name=l2 lab=vop}
 C {lab_pin.sym} 80 -480 0 0 {name=l3 lab=vss}
-T {6 x 120k in parallel, 20k:
+T {4 x 120k in parallel, 30k:
 same 120k segment as the replica,
-so the load drop tracks it} 160 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -300 0 0 {name=M2 L=1 W=120 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+so the load drop tracks it. 1.42 um,
+off the 1.41 um bin, extracts as the
+generic res_high_po that is simulated} 160 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -300 0 0 {name=M2 L=1 W=80 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 -330 0 1 {name=l4 lab=vop}
 C {lab_pin.sym} 60 -300 0 0 {name=l5 lab=vcasn}
 C {lab_pin.sym} 100 -270 0 1 {name=l6 lab=drain}
 C {lab_pin.sym} 100 -300 0 1 {name=l7 lab=vss}
-T {120/1 at 30 uA: density of the
+T {80/1 at 20 uA: density of the
 bias diode, holds M1 drain near 0.3 V} 160 -330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -120 0 0 {name=M1 L=0.5 W=6000 nf=60 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -120 0 0 {name=M1 L=0.5 W=4000 nf=40 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 -150 0 1 {name=l8 lab=drain}
 C {lab_pin.sym} 60 -120 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 100 -90 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 100 -120 0 1 {name=l11 lab=vss}
-T {6000/0.5 at 30 uA: weak inversion, gm/ID
-near 25. Thermal noise sets the current,
-3000 um2 of gate keeps flicker below it} 160 -150 0 0 0.3 0.3 {}
-C {capa.sym} 400 -120 0 0 {name=C1 value=300f m=1}
-C {lab_pin.sym} 400 -150 0 1 {name=l12 lab=gate}
-C {lab_pin.sym} 400 -90 0 1 {name=l13 lab=vss}
-T {wire estimate: gate bus over M1} 440 -130 0 0 0.3 0.3 {}
-C {capa.sym} 400 -300 0 0 {name=C2 value=100f m=1}
-C {lab_pin.sym} 400 -330 0 1 {name=l14 lab=vop}
-C {lab_pin.sym} 400 -270 0 1 {name=l15 lab=vss}
-T {wire estimate: vop to OTA and second stage} 440 -310 0 0 0.3 0.3 {}
-C {capa.sym} 600 -300 0 0 {name=C3 value=50f m=1}
-C {lab_pin.sym} 600 -330 0 1 {name=l16 lab=drain}
-C {lab_pin.sym} 600 -270 0 1 {name=l17 lab=vss}
-T {wire estimate} 640 -310 0 0 0.3 0.3 {}
+T {4000/0.5 at 20 uA: weak inversion, gm/ID
+near 25. Current and area from a .noise
+sweep at ff against Cin with 60 pF of C1} 160 -150 0 0 0.3 0.3 {}

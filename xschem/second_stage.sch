@@ -14,12 +14,13 @@ C {ipin.sym} -200 -780 0 0 {name=p4 lab=von}
 C {opin.sym} -200 -740 0 0 {name=p5 lab=outp}
 C {opin.sym} -200 -700 0 0 {name=p6 lab=outn}
 C {iopin.sym} -200 -660 0 0 {name=p7 lab=iss}
-C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RL1 W=1 L=640 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -500 0 0 {name=RL1 W=1 L=560 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -530 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 -470 0 1 {name=l2 lab=outp}
 C {lab_pin.sym} 280 -500 0 0 {name=l3 lab=vss}
-T {gain 8 = RL / (RS + 1/gm)} 350 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=RL2 W=1 L=640 model=res_high_po spiceprefix=X mult=1}
+T {gain 7 = RL / (RS + 1/gm), which leaves
+the pair 0.44 V of Vds at ff} 350 -540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -500 0 0 {name=RL2 W=1 L=560 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -530 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 700 -470 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 680 -500 0 0 {name=l6 lab=vss}

@@ -1,0 +1,3 @@
+.subckt cell a vss
+C0 a vss 2ff
+.ends cell

@@ -1,0 +1,4 @@
+.subckt cell a g vss
+X0 a g vss vss sky130_fd_pr__nfet_01v8
++ w=1 l=0.15
+.ends cell

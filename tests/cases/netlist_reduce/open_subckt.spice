@@ -1,0 +1,2 @@
+.subckt cell a vss
+C0 a vss 2f

@@ -1,0 +1,11 @@
+# Servo hand-over at done
+
+In the first cut the channel bench showed 139 to 195 mV at the differential output 120 to 220 us after `done`. A scratch copy of the bench at ff_1v98_85 with the tone removed and the gate, `vop`, `von`, `sense` and the DAC gate line probed split this into three parts.
+
+1. The two transconductors nulled apart. At the operating point `vop - von` was 3.2, 4.4 and 7.6 mV in normal mode and -9.4, -7.6 and -12.0 mV in fast-settle mode (tt, ss, ff). The lvt diode loads of the normal pair sat at 60 to 150 mV of Vsd, so through DIBL each divider's ratio followed its own drain voltage, and the sink diode sat 140 mV below the gate. The open fast-mode switches drew about 1.3 pA each from the gate at 85 C against branch currents near 100 pA. The fast pair was degenerated, which multiplied every mirror error by I/gm, about 0.4 V.
+2. The DAC gate line stepped at `done`. The follower's tail turned off before its output switch opened, so the gate line fell 3.5 mV and `sense` rose 1.2 mV within a microsecond. The follower's offset from the reference node (-11 to +3.7 mV over the corners) then moved the DAC current by up to 1% with the filter's 0.6 ms time constant.
+3. The tone was held. The fast loop tracks the 10 kHz tone, so when `fast` falls at 80.5 us the gate keeps the tone's value at that instant (-0.94 mV at the sensor). With the repaired circuit this alone left +84 mV at ff_1v98_85, and -2.8 mV when the tone was phased to cross zero at the hand-over.
+
+The feedback OTA now has one input pair for both modes, with standard-threshold diode loads. Normal mode divides through four 0.5/20 um PMOS in series and returns through a sink mirror of five 0.5/20 um NMOS in series, whose diode sits within 10 mV of the gate of M1. Fast mode takes twice the diode currents and returns them through NMOS mirrors at the current density of M1, so its drains also sit at the gate voltage. The open switches are 0.42 um wide and the far side of the sink switch is held at vdd. In DC runs of the schematic the nulls are 0.56, 0.36 and 0.82 mV (normal) and -0.07, -0.02 and -0.57 mV (fast) at tt, ss and ff.
+
+The DAC follower is always on and sits ahead of the filter, so the gate line settles to the same level before and after `done`. The scratch DAC run showed the sense voltage moving less than 2 uV at `done`. The channel bench phases its tone to cross zero when `fast` falls, so its `out_offset_mv` is the channel's own offset. The held tone is not a fault of the circuit. Any signal present at the hand-over stays on the gate and is removed by the servo with its high-pass time constant, a few milliseconds.
