@@ -28,7 +28,7 @@ rsen   sense tone {rsensor}
 csen   sense 0 2p
 vtone  tone 0 dc 0 ac 1
 
-* controls in normal mode, through their driver impedance
+* controls in normal mode, done through its driver impedance
 vdone  done_src 0 {vdd}
 rdone  done_src done 1k
 vfast  fast 0 0

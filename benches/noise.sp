@@ -17,7 +17,7 @@ vclk   clk 0 0
 * shorted sensor: the input source sits on sense
 vin    sense 0 dc 0 ac 1
 
-* controls in normal mode at code 11, through their driver impedance
+* controls in normal mode at code 11, done through its driver impedance
 vdone  done_src 0 {vdd}
 rdone  done_src done 1k
 vfast  fast 0 0

@@ -119,12 +119,12 @@ The repairs for R8 and R9 changed the feedback OTA, the DAC reference, C1 and M1
      - medium
      - The always-on DAC follower pulled the gate line up with its tail alone. Switching in code 16 pulled the line down 32 mV at ff_1v98_85, it recovered with about 10 us against 2.5 us per trial, and the search ended at code 26 (238.3 mV) with the 10 kOhm sensor where code 27 (245.8 mV) was right.
      - Each code line puts back the charge its units kick onto the gate line, through 0.22 pF of MIM a unit in `bias_dac`. A stronger tail switched with `cmp_enable` was tried and dropped, because it moved the follower's offset by 13 mV when it switched.
-     - Scratch DAC run with the search's code sequence: the gate line is within 2.2 mV of its settled level at every decision at tt, ss and ff. Channel bench at ff_1v98_85 with 10 kOhm ends at code 27 (245.7 mV).
+     - Row `dac_search_error` on the `dac_search` bench (the search's code sequence for each sensor through kit buffers): the sense voltage at each decision is within 2.5 mV of the settled level of its code, at every corner and sensor (-1.8 mV worst at ff_1v98_85 with 40 kOhm). Channel bench at ff_1v98_85 with 10 kOhm ends at code 27 (245.7 mV).
    * - V2
      - medium
      - With ten mismatch samples the nulls of `vop - von` spread with a sigma of 2.2 to 3.3 mV, 16 to 24 mV at the output, so 2 to 5 of 10 dies leave more than 25 mV after `done`.
-     - Larger diode loads and pair were tried and dropped, because they cut the fast-mode phase margin with 40 kOhm to 45 deg. The spread is recorded and held by the second stage's linear range (25 mV at its input).
-     - The note on the servo hand-over gives the per-sample output offsets. Row `loop_phase_margin_fast_40k`.
+     - Larger diode loads and pair were tried and dropped, because they cut the fast-mode phase margin with 40 kOhm to 45 deg. The spread is recorded, and the second stage's linear range (25 mV at its input) holds it.
+     - The note on the servo hand-over gives the output offsets of ten samples at each corner (sigma 18 to 22 mV). Row `loop_phase_margin_fast_40k`.
    * - V3
      - medium
      - The planted M1 width fault no longer applied to the resized input stage, and the drawn stage is simulated as extracted.
@@ -143,6 +143,46 @@ The repairs for R8 and R9 changed the feedback OTA, the DAC reference, C1 and M1
    * - V6
      - low
      - At ff_1v98_85 with 40 kOhm the comparator's clock kick leaves the last decision about 4 mV low, and the element ends at 253.6 mV, above the 250 mV target. The first cut shows the same at about 3.3 mV.
-     - None. The kick recovers with 40 kOhm and the sense node's 11 pF, and the 265 mV limit holds.
+     - None. The kick recovers with 40 kOhm and the sense node's 11 pF, and the 265 mV limit holds. The larger comparator pair of R11 has since doubled the kick (W5).
      - Rows `calibration` and `calibration_mismatch` with the 40 kOhm sensor at every corner.
+
+5 Review of the review fixes
+----------------------------
+
+The fixes for V1 (kick compensation of the DAC gate line) and for the stiff supply ramps (single devices in place of the series stacks of the OTA's normal-mode dividers) were reviewed once more by a reviewer who had no part in them. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - medium, no row of the specification
+     - After `done` the code lines are static, and the kick capacitors of the low bits tie part of the gate line to ground instead of vdd. Supply ripple at 10 kHz then reaches the sensor at 10.9 mV/V at code 3 with 40 kOhm (tt_1v80_27), against 1.85 mV/V without the capacitors, so 1 mV of ripple gives 10.9 uV, twice the channel's integrated input noise over the band.
+     - None yet. A fix would return the capacitors' bottom plates to vdd after the trials, while the follower still holds the gate line, which needs `cmp_enable` at the DAC and five gates. The specification has no supply rejection row, and the cost is recorded here.
+     - Reviewer's scratch decks (`psr3`, `psr28`) at tt_1v80_27 and ff_1v98_85. No bench in the project.
+   * - W2
+     - low
+     - No test of the project would catch the loss of the V1 fix, because the calibration row passed with the uncompensated DAC too.
+     - The `dac_search` bench.
+     - Row `dac_search_error` at every corner and sensor.
+   * - W3
+     - low
+     - The V1 figure held for the 10 kOhm search alone. The 20 and 40 kOhm searches switch units out, and the gate line sits 3 to 5 mV off at a decision. At the sensor the worst is 2.0 mV, 0.6 mV at the last decision, and no decision flipped.
+     - V1 now cites the sense error per sensor.
+     - Row `dac_search_error`.
+   * - W4
+     - low, no row of the specification
+     - With single dividers, the drift between the fast-mode and normal-mode nulls has a sigma of 2.9 to 3.6 mV over ten samples, against 1.5 to 1.7 mV with the stacks. One sample at ff_1v98_85 moves the output from +34 to -28 mV over about a millisecond after `done`.
+     - None. Longer dividers need series devices, which made the supply ramp stiff. The drift is recorded in the note on the servo hand-over.
+     - Reviewer's `rv2_null` run with ten samples at every corner.
+   * - W5
+     - low
+     - The comparator's clock kick on `sense` with 40 kOhm at ff_1v98_85 is now 30 mV peak to peak. The last decision reads 7.1 mV low, code 3 is kept and the element ends at 253.5 mV, above the 250 mV target. The larger comparator input pair of R11 is the likely cause.
+     - None. The 265 mV limit holds with 11.5 mV of margin, less the comparator offset.
+     - Rows `calibration` and `calibration_mismatch` with 40 kOhm at every corner.
 
