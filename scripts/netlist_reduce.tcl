@@ -37,7 +37,6 @@ proc netlist_reduce::value {text} {
 proc netlist_reduce::device {fields} {
     set params [dict create]
     set nodes {}
-    set model ""
     foreach field [lrange $fields 1 end] {
         if {[regexp {^([A-Za-z_]+)=(.+)$} $field -> key text]} {
             dict set params [string tolower $key] [value $text]

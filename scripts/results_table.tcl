@@ -93,8 +93,8 @@ proc results_table::limit_text {limits row} {
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
-# Cells that signoff marked "extracted by" in the cells of every run folder of
-# a bench, or an error where the bench left no run folder.
+# Cells that signoff marked "extracted by" in the cells of any run folder of a
+# bench, or an error where the bench left no run folder.
 proc results_table::extracted_cells {runs bench} {
     set files [glob -nocomplain -directory [file join $runs $bench] */cells.spice]
     if {[llength $files] == 0} { error "no run folder of bench $bench in $runs" }
