@@ -15,6 +15,7 @@ CORNERS  := tt_1v80_27 ss_1v62_m20 ff_1v98_85
 SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCH))
 VVP      := $(BUILD)/rtl/search.vvp
+OSDI     := $(BUILD)/model/cacmar.osdi
 REDUCED   = $(patsubst $(BUILD)/layout/%.gds,$(BUILD)/reduced/%.spice,$(CORE_GDS))
 CORE_GDS := $(BUILD)/layout/dac_array.gds $(BUILD)/layout/input_stage.gds
 
@@ -24,11 +25,11 @@ SENSOR   ?= 20k
 CORNER   ?= tt_1v80_27
 
 .PHONY: all build netlists cosim typ cal crossed results test unit signoff pending \
-        core model logic datasheet clean
+        core model model-noise model-linearity model-sensors logic reset flow datasheet clean
 
 all: build
 
-build: netlists cosim $(CORE_GDS) $(REDUCED)
+build: netlists cosim $(OSDI) $(CORE_GDS) $(REDUCED)
 
 # ----------------------------------------------------------------------------
 # Netlists
@@ -50,6 +51,35 @@ cosim: $(VVP)
 $(VVP): rtl/search.sv rtl/search_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Search logic: bench, reset test and stock flow
+# ----------------------------------------------------------------------------
+RESET_VVP := $(BUILD)/rtl/search_reset.vvp
+
+logic: cosim $(OSDI) reset flow
+	signoff sim $(CONFIG) logic --corner tt_1v80_27
+
+$(RESET_VVP): rtl/search.sv benches/search_reset.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+reset: $(RESET_VVP)
+	vvp -n $< | tee $(BUILD)/rtl/search_reset.log
+	@grep -qx 'reset test complete' $(BUILD)/rtl/search_reset.log
+	@grep -qx 'unknown_outputs = 0' $(BUILD)/rtl/search_reset.log
+
+# flow/ is a folder, so the target is phony
+flow:
+	@mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(abspath $(BUILD)/flow) tclsh flow/flow.tcl
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+$(OSDI): model/cacmar.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Core layout
@@ -135,9 +165,30 @@ pending:
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
+# Model parameters and records
+# ----------------------------------------------------------------------------
+# The model bench simulates the blocks at one corner, writes the model card
+# and compares the model's gain at 10 kHz with the transistor channel's.
+MODEL_CARDS := $(foreach corner,$(CORNERS),$(BUILD)/model/$(corner)/cacmar_model.sp)
+MODEL_RUN   ?= make $@ of commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown), $(shell date +%Y-%m-%d), model parameters from the model bench at each corner
+
+model: $(BUILD)/model/$(CORNER)/cacmar_model.sp
+	@cat $(BUILD)/model/bench.$(CORNER)/spec/model/$(CORNER)/command.log
+	@grep '^row' $(BUILD)/model/$(CORNER)/model.log
+
+$(BUILD)/model/%/cacmar_model.sp: build
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) model --corner $* --out $(BUILD)/model/bench.$* \
+	  > $(@D)/model.log
+	cp $(BUILD)/model/bench.$*/spec/model/$*/cacmar_model.sp $@
+
+model-noise model-linearity model-sensors: model-%: $(MODEL_CARDS)
+	tclsh scripts/model_records.tcl $* $(BUILD)/model "$(MODEL_RUN)"
+
+# ----------------------------------------------------------------------------
 # Views not built yet
 # ----------------------------------------------------------------------------
-model logic datasheet:
+datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 2
 
 clean:

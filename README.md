@@ -39,6 +39,8 @@ Each block has one view of each kind, named after the block. The files are liste
 | Core layout (Magic) | `layout/core.tcl` draws `input_stage` and `dac_array` with the kit's device generators; `doc/plots/input_stage.png`, `doc/plots/dac_array.png` |
 | SPICE above the cells | `spice/bias_dac.sp`, `spice/cacmar.sp` (with C1), `spice/cacmar_system.sp` (with the search) |
 | Search logic | `rtl/search.sv`, `rtl/search_cosim.sv`, `spice/search_logic.sp` (d_cosim, bridges, kit buffers) |
+| Behavioural model | `model/cacmar.va` (Verilog-A, OpenVAF), its block benches in `benches/model/`, `doc/model.md` |
+| Logic verification | `benches/logic.sp` and `scripts/logic_bench.tcl` (the search around the model), `benches/search_reset.sv` (Icarus reset test), `flow/` (stock OpenROAD flow on sky130hd) |
 | Benches | `benches/*.sp`, plain ngspice decks |
 | Measurements and reports | `scripts/*.tcl`, tested by `tests/scripts/*.test` |
 | Sign-off configurations | `signoff/cacmar.toml` (the channel), `signoff/input_stage.toml` and `signoff/dac_array.toml` (the drawn cells), each including its locked limits file |
@@ -113,7 +115,7 @@ make typ
 make test
 ```
 
-`make cal SENSOR=40k CORNER=ss_1v62_m20` repeats the calibration with mismatch at one corner for a sensor between 9.2 and 62.5 kOhm. The corners are `tt_1v80_27`, `ss_1v62_m20` and `ff_1v98_85`. `make core` draws the two core cells, checks them (DRC with the kit's KLayout deck and Magic's rules, LVS) and extracts them, then plots them. `make crossed` runs each block's shortest bench and the calibration bench at four crossed corners (fast transistors at 1.62 V and 85 C, slow ones at 1.98 V and -20 C, slow transistors with low passives, fast ones with high passives), outside CI. `make model`, `make logic` and `make datasheet` stop with a message, because those views are not built yet.
+`make cal SENSOR=40k CORNER=ss_1v62_m20` repeats the calibration with mismatch at one corner for a sensor between 9.2 and 62.5 kOhm. The corners are `tt_1v80_27`, `ss_1v62_m20` and `ff_1v98_85`. `make core` draws the two core cells, checks them (DRC with the kit's KLayout deck and Magic's rules, LVS) and extracts them, then plots them. `make crossed` runs each block's shortest bench and the calibration bench at four crossed corners (fast transistors at 1.62 V and 85 C, slow ones at 1.98 V and -20 C, slow transistors with low passives, fast ones with high passives), outside CI. `make model` runs the model bench at one corner (`CORNER=...`, typical by default) and prints the model's parameters and its gain error against the transistors. `make model-noise`, `make model-linearity` and `make model-sensors` run the model at the three corners for the integrated band noise, the distortion of the 10 kHz tone against its amplitude, and the calibrated sensor voltage over 9.2 to 62.5 kOhm. `make logic` runs the Icarus reset test, the search through the stock OpenROAD flow, and the self-checking bench of the search around the model.
 
 ## 6 Sign-off
 
