@@ -133,7 +133,7 @@ CROSSED_AT_calibration := --at rsensor=10e3,20e3,40e3
 crossed: $(CROSSED_LOGS)
 	@grep -h -E '^row' $^
 
-$(BUILD)/crossed/%.log: build
+$(BUILD)/crossed/%.log: | build
 	@mkdir -p $(@D)
 	signoff sim benches/crossed.toml $(firstword $(subst ., ,$*)) --samples 0 \
 	  $(CROSSED_AT_$(firstword $(subst ., ,$*))) \
@@ -176,20 +176,34 @@ model: $(BUILD)/model/$(CORNER)/cacmar_model.sp
 	@cat $(BUILD)/model/bench.$(CORNER)/spec/model/$(CORNER)/command.log
 	@grep '^row' $(BUILD)/model/$(CORNER)/model.log
 
-$(BUILD)/model/%/cacmar_model.sp: build
+$(BUILD)/model/%/cacmar_model.sp: | build
 	@mkdir -p $(@D)
 	signoff sim $(CONFIG) model --corner $* --out $(BUILD)/model/bench.$* \
 	  > $(@D)/model.log
 	cp $(BUILD)/model/bench.$*/spec/model/$*/cacmar_model.sp $@
 
 model-noise model-linearity model-sensors: model-%: $(MODEL_CARDS)
-	tclsh scripts/model_records.tcl $* $(BUILD)/model "$(MODEL_RUN)"
+	tclsh scripts/model_records.tcl $* $(abspath $(BUILD)/model) "$(MODEL_RUN)"
 
 # ----------------------------------------------------------------------------
-# Views not built yet
+# Datasheet
 # ----------------------------------------------------------------------------
-datasheet:
-	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 2
+# Runs and records already in the build folder are used as they are. A run
+# whose rows fail still leaves its figures, which the datasheet shows as not met.
+SIGNOFF_VALUES := $(foreach config,cacmar input_stage dac_array,$(BUILD)/signoff/$(config)/spec/values.csv)
+MODEL_RECORDS  := $(foreach record,band_noise linearity sensors,$(BUILD)/model/$(record).csv)
+
+$(BUILD)/signoff/%/spec/values.csv: | build
+	signoff run signoff/$*.toml || test -s $@
+
+$(BUILD)/model/band_noise.csv: ; $(MAKE) model-noise
+$(BUILD)/model/linearity.csv: ; $(MAKE) model-linearity
+$(BUILD)/model/sensors.csv: ; $(MAKE) model-sensors
+
+datasheet: $(SIGNOFF_VALUES) $(CROSSED_LOGS) $(MODEL_RECORDS)
+	tclsh scripts/datasheet.tcl -commit $(shell git rev-parse --short HEAD) \
+	  -crossed-benches "$(CROSSED_BENCHES)" -crossed-corners "$(CROSSED_CORNERS)" \
+	  doc/datasheet.md
 
 clean:
 	rm -rf $(BUILD)

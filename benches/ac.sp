@@ -71,5 +71,9 @@ echo "gain_10k = $&gain_10k"
 echo "f_high = $&f_high"
 echo "f_low = $&f_low"
 echo "cin_pf = $&cin_pf"
+
+* differential output for the datasheet plot
+set wr_vecnames
+wrdata ac.dat v(outp)-v(outn)
 .endc
 .end

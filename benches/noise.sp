@@ -44,5 +44,11 @@ echo "vn_20k = $&vn"
 setplot noise1
 set filetype = ascii
 write noise.raw
+
+* input noise spectrum for the datasheet plot
+noise v(outp, outn) vin dec 20 100 1meg
+setplot previous
+set wr_vecnames
+wrdata noise_spectrum.dat inoise_spectrum
 .endc
 .end

@@ -1,0 +1,3 @@
+* The cells of bench noise
+.subckt second_stage a b
+.ends
