@@ -163,8 +163,8 @@ The fixes for V1 (kick compensation of the DAC gate line) and for the stiff supp
    * - W1
      - medium, no row of the specification
      - After `done` the code lines are static, and the kick capacitors of the low bits tie part of the gate line to ground instead of vdd. Supply ripple at 10 kHz then reaches the sensor at 10.9 mV/V at code 3 with 40 kOhm (tt_1v80_27), against 1.85 mV/V without the capacitors, so 1 mV of ripple gives 10.9 uV, twice the channel's integrated input noise over the band.
-     - None yet. A fix would return the capacitors' bottom plates to vdd after the trials, while the follower still holds the gate line, which needs `cmp_enable` at the DAC and five gates. The specification has no supply rejection row, and the cost is recorded here.
-     - Reviewer's scratch decks (`psr3`, `psr28`) at tt_1v80_27 and ff_1v98_85. No bench in the project.
+     - None. The repair that returns the plates to vdd after the trials was drawn up and reviewed (section 6), and was not built, because the reset state it needed made the supply-ramp bench miss its time limit. The specification has no supply rejection row, and the cost is recorded here.
+     - Reviewer's scratch decks (`psr3`, `psr28`) at tt_1v80_27 and ff_1v98_85, and the runs of section 6. No bench in the project.
    * - W2
      - low
      - No test of the project would catch the loss of the V1 fix, because the calibration row passed with the uncompensated DAC too.
@@ -185,4 +185,41 @@ The fixes for V1 (kick compensation of the DAC gate line) and for the stiff supp
      - The comparator's clock kick on `sense` with 40 kOhm at ff_1v98_85 is now 30 mV peak to peak. The last decision reads 7.1 mV low, code 3 is kept and the element ends at 253.5 mV, above the 250 mV target. The larger comparator input pair of R11 is the likely cause.
      - None. The 265 mV limit holds with 11.5 mV of margin, less the comparator offset.
      - Rows `calibration` and `calibration_mismatch` with 40 kOhm at every corner.
+
+6 Review of the supply-coupling repair
+--------------------------------------
+
+A repair for W1 was drawn up in a work tree and reviewed once before it was built, by a reviewer who had no part in it. The kick capacitors' bottom plates were driven by kit OR gates from the code lines and a hold signal (`done`, or `fast` high with `cmp_enable` low), and the search reset `cmp_enable` to 1 so that the hold could tell reset from the settle count. A supply-coupling bench (code 3 into 40 kOhm, 10 kHz) gave 1.84, 2.07 and 1.66 mV/V at tt_1v80_27, ss_1v62_m20 and ff_1v98_85, against 10.9 mV/V without the repair. The reviewer's findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - X1
+     - high
+     - With the comparator clocked through the 1 ms reset, the `ramp` bench did not finish within signoff's 30 minutes at ff_1v98_85 and ss_1v62_m20 (6.1 CPU minutes before the change). The comparator also drew 2.9 to 4.7 uA in reset and kicked `sense` by 49 mV peak to peak at ff.
+     - The repair was not built. A hold output of its own from the search (set when the settle count starts, cleared by reset) would keep `cmp_enable` low in reset, but it needs a new port through the channel and every bench of it, and is left open under W1.
+     - Reviewer's `ramp` runs at ff_1v98_85 and ss_1v62_m20, and a run with the bench clock started 5 us before `rst_n` rose (3.8 CPU minutes).
+   * - X2
+     - low
+     - After `done` every plate sits at vdd, so a second search after a short reset starts with the gate line kicked 65 mV down. With a 0.8 us reset at ff_1v98_85 and 15.3 kOhm the second search ended one code low (236.5 mV against 248.1 mV).
+     - For a repair with a hold output, `rst_n` must stay low for about 100 us before every search.
+     - Reviewer's channel and DAC runs with a second search.
+   * - X3
+     - low
+     - At 100 kHz the supply coupling is 12.7 to 21.9 mV/V at every code and corner with the repair, and 15.6 to 21.9 mV/V without it, because the cascode gate `casc` moves 61 mV/V against vdd there.
+     - None. W1's cost at 10 kHz and this residual in the band are recorded here. No row of the specification limits supply coupling.
+     - Reviewer's sweeps from 100 Hz to 1 MHz of five codes at three corners.
+   * - X4
+     - low
+     - The documents of the work tree still called W1 open and the bench comment named code 3 as the worst code (code 0 has more plates off).
+     - The work tree was not merged.
+     - Reading.
+
+The reviewer found no fault in the kick at the start of the settle count (the gate line back within 0.1 mV about 30 us later, output offsets within 0.3 mV of the design without the repair at 40 and 62.5 kOhm), in the hand-over at `done`, in the first decisions with the comparator running through reset, or in the standard cells' drive and leakage.
 
