@@ -57,7 +57,8 @@ $(VVP): rtl/search.sv rtl/search_cosim.sv
 # ----------------------------------------------------------------------------
 RESET_VVP := $(BUILD)/rtl/search_reset.vvp
 
-logic: cosim $(OSDI) reset flow
+# The logic bench runs the reset test itself and prints unknown_outputs.
+logic: cosim $(OSDI) flow
 	signoff sim $(CONFIG) logic --corner tt_1v80_27
 
 $(RESET_VVP): rtl/search.sv benches/search_reset.sv

@@ -422,13 +422,18 @@ proc logic_bench::log_errors {text} {
 # One ngspice run in a folder of its own, because a reset in ngspice does
 # not restart Icarus.
 proc logic_bench::simulate {template root folder rsensor voff} {
+    return [run_search [deck $template $root $rsensor $voff] $root $folder]
+}
+
+# A search deck in the given folder, with search.vvp linked beside it.
+proc logic_bench::run_search {text root folder} {
     variable minutes
     variable vectors
     file mkdir $folder
     file delete [file join $folder search.vvp] [file join $folder logic.data]
     file link -symbolic [file join $folder search.vvp] \
         [file join $root build rtl search.vvp]
-    fileutil::writeFile [file join $folder logic.sp] [deck $template $root $rsensor $voff]
+    fileutil::writeFile [file join $folder logic.sp] $text
 
     set previous [pwd]
     cd $folder

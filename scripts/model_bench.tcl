@@ -139,7 +139,7 @@ proc model_bench::parameters {dac input ota second} {
         inota fcorner_ota
     set cgate [expr {[dict get $input c1] + [dict get $input cin]}]
     set en_10k [gate_share [dict get $input en_10k] [list \
-        [expr {[dict get $input von_10k] / [dict get $input a1_10k]}] \
+        [expr {[dict get $input von_10k] / $a1}] \
         [on_capacitance [dict get $ota inota_10k] 1e4 $cgate]]]
     set en_100k [gate_share [dict get $input en_100k] [list \
         [expr {[dict get $input von_100k] / [dict get $input a1_100k]}] \
@@ -150,8 +150,6 @@ proc model_bench::parameters {dac input ota second} {
     set swing [expr {([dict get $second swing_high] + [dict get $second swing_low]) / 2}]
     set vsat2 [saturation_fit $a2 0.06 $swing]
 
-    # vop0 is the unloaded level, so the servo's offset stays on vop
-    set von0 [dict get $ota von0]
     return [dict create \
         ibase      [dict get $dac ibase] \
         istep      [dict get $dac istep] \
@@ -174,7 +172,7 @@ proc model_bench::parameters {dac input ota second} {
         vos_ota    [dict get $input vos_ota] \
         inota      $inota \
         fcorner_ota $fcorner_ota \
-        von0       $von0 \
+        von0       [dict get $ota von0] \
         fvon       $fvon \
         envon      $envon \
         fcorner_von $fcorner_von \

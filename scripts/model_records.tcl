@@ -147,22 +147,10 @@ proc model_records::sensors {root model_dir} {
     foreach corner $corners {
         set folder [prepare $root $model_dir $corner]
         foreach rsensor [sensor_values $sensors $rmin $rmax] {
-            set run [file join $folder search]
-            file mkdir $run
-            file delete [file join $run search.vvp] [file join $run logic.data]
-            file link -symbolic [file join $run search.vvp] [file join $root build rtl search.vvp]
-            fileutil::writeFile [file join $run logic.sp] [search_deck $template $root \
-                $rsensor [corner_vdd $corner] [file join $folder cacmar_model.sp]]
-            set previous [pwd]
-            cd $run
-            set status [catch {exec ngspice -b logic.sp >& logic.log} message]
-            cd $previous
-            set errors [logic_bench::log_errors [fileutil::cat [file join $run logic.log]]]
-            if {$status != 0 || [llength $errors] > 0} {
-                error "ngspice failed for $rsensor Ohm at $corner: $message [lindex $errors 0]"
-            }
-            lassign [calibrated [logic_bench::read_waves [file join $run logic.data] \
-                $logic_bench::vectors]] code sense
+            set text [search_deck $template $root $rsensor [corner_vdd $corner] \
+                [file join $folder cacmar_model.sp]]
+            lassign [calibrated [logic_bench::run_search $text $root \
+                [file join $folder search]]] code sense
             lappend rows [format "%s,%.4g,%d,%.4g" $corner [expr {$rsensor / 1e3}] $code \
                 [expr {$sense * 1e3}]]
         }
