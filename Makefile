@@ -116,11 +116,14 @@ typ: build
 	tclsh scripts/channel_report.tcl $(BUILD)/signoff/cacmar.sim.channel/spec/channel \
 	  doc/plots/channel_typ.png
 
-cal: build
+# The arguments are checked before the build, which takes minutes.
+cal:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "cal: unknown corner '$(CORNER)'; corners are $(CORNERS)"; exit 2;; esac
-	@ohms=$$(tclsh scripts/sensor_value.tcl $(SENSOR)) || exit 2; \
-	  signoff sim $(CONFIG) calibration --corner $(CORNER) --at rsensor=$$ohms
+	@tclsh scripts/sensor_value.tcl $(SENSOR) >/dev/null || exit 2
+	$(MAKE) build
+	signoff sim $(CONFIG) calibration --corner $(CORNER) \
+	  --at rsensor=$$(tclsh scripts/sensor_value.tcl $(SENSOR))
 
 # Each block's shortest bench and the calibration bench at the crossed
 # corners, outside CI. The logs are recorded in the note on crossed corners.

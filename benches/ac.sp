@@ -31,6 +31,7 @@ vtone  tone 0 dc 0 ac 1
 * controls in normal mode, done through its driver impedance
 vdone  done_src 0 {vdd}
 rdone  done_src done 1k
+rhold  done_src hold 1k
 vfast  fast 0 0
 vcmp   cmp_enable 0 0
 vc4    code4 0 {bit4 * vdd}
@@ -43,7 +44,7 @@ vc0    code0 0 {bit0 * vdd}
 * Channel, with an ammeter between C1 and the gate
 * ----------------------------------------------------------------------------
 xchan  vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done decision gate c1_top gate cacmar_core
++ fast cmp_enable done hold decision gate c1_top gate cacmar_core
 vcin   c1_top gate dc 0
 cloadp outp 0 1p
 cloadn outn 0 1p

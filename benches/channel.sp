@@ -11,9 +11,9 @@ save v(vdd) v(sense) v(outp) v(outn) i(vdd) v(xsys.code4) v(xsys.code3)
 + v(xsys.decision)
 
 * The fast loop tracks the tone, so the gate keeps the tone's value at the
-* moment fast falls. The tone is phased to cross zero there (80.5 us), so the
-* output offset below is the channel's own.
-alter @vtone[sin] = [ 0 1m 10k 0 0 70.2 ]
+* moment fast falls. The tone is phased to peak there (80.5 us), the worst
+* case, so held_residue_mv is the largest offset that a 1 mV tone leaves.
+alter @vtone[sin] = [ 0 1m 10k 0 0 160.2 ]
 tran 20n 300u 0 200n
 
 * sense at each decision, just before the comparator fires
@@ -52,8 +52,14 @@ let amplitude = 2 / 100e-6 * sqrt(a_sin^2 + a_cos^2)
 let tone_gain = 20 * log10(amplitude / 1e-3)
 echo "tone_gain = $&tone_gain"
 meas tran out_mean avg out from = 200u to = 300u
-let out_offset_mv = out_mean * 1000
-echo "out_offset_mv = $&out_offset_mv"
+let held_residue_mv = out_mean * 1000
+echo "held_residue_mv = $&held_residue_mv"
+
+* fast rises again after done only for an overload sequence
+let fast_after = v(xsys.fast) * (time gt t_done)
+meas tran fast_peak max fast_after
+let overload_after_done = fast_peak gt half
+echo "overload_after_done = $&overload_after_done"
 
 * supply power over the same period
 let supply = -v(vdd) * i(vdd)

@@ -14,6 +14,7 @@ Iref    iref    0       dc 1u
 Rref    iref    0       10g
 Vdone   done_s  0       0
 Rdone   done_s  done    1k
+Rhold   done_s  hold    1k
 
 V4      c4      0       0
 V3      c3      0       0
@@ -26,7 +27,7 @@ R2      c2      code2   1k
 R1      c1      code1   1k
 R0      c0      code0   1k
 
-xdac    vdd 0 iref done code4 code3 code2 code1 code0 out  bias_dac
+xdac    vdd 0 iref done hold code4 code3 code2 code1 code0 out  bias_dac
 Vout    out     sense   0
 Rsensor sense   0       10k
 Csensor sense   0       2p
@@ -39,12 +40,13 @@ Vdd_r   vdd_r   0       pwl 0 0 10u {vdd}
 Iref_r  iref_r  0       dc 1u
 Rref_r  iref_r  0       10g
 Rdone_r done_r  0       1k
+Rhold_r hold_r  0       1k
 R4_r    vdd_r   code4_r 1k
 R3_r    vdd_r   code3_r 1k
 R2_r    vdd_r   code2_r 1k
 R1_r    vdd_r   code1_r 1k
 R0_r    vdd_r   code0_r 1k
-xdac_r  vdd_r 0 iref_r done_r code4_r code3_r code2_r code1_r code0_r out_r  bias_dac
+xdac_r  vdd_r 0 iref_r done_r hold_r code4_r code3_r code2_r code1_r code0_r out_r  bias_dac
 Vout_r  out_r   sense_r 0
 Rsens_r sense_r 0       10k
 Csens_r sense_r 0       2p

@@ -11,6 +11,7 @@ Iref    iref    0       dc 1u
 Rref    iref    0       10g
 Vdone   done_s  0       {vdd}
 Rdone   done_s  done    1k
+Rhold   done_s  hold    1k
 V4      c4      0       {vdd}
 V3      c3      0       {vdd}
 V2      c2      0       {vdd}
@@ -22,7 +23,7 @@ R2      c2      code2   1k
 R1      c1      code1   1k
 R0      c0      code0   1k
 
-xdac    vdd 0 iref done code4 code3 code2 code1 code0 out  bias_dac
+xdac    vdd 0 iref done hold code4 code3 code2 code1 code0 out  bias_dac
 Vout    out     sense   0
 Rsensor sense   0       10k noisy=0
 Csensor sense   0       2p

@@ -26,7 +26,8 @@ iref    iref    0       dc 1u
 rref    iref    0       10g
 vdone   done_s  0       0
 rdone   done_s  done    1k
-xdac    vdd 0 iref done code4 code3 code2 code1 code0 out bias_dac
+rhold   done_s  hold    1k
+xdac    vdd 0 iref done hold code4 code3 code2 code1 code0 out bias_dac
 vout    out     sense   0
 rsen    sense   0       {rsensor}
 csen    sense   0       3.2p

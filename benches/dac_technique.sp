@@ -114,12 +114,13 @@ Iref    iref    0       dc 1u
 Rref    iref    0       10g
 Vhigh   high_s  0       {vdd}
 Rdone   high_s  done    1k
+Rhold   high_s  hold    1k
 R4      high_s  code4   1k
 R3      high_s  code3   1k
 R2      high_s  code2   1k
 R1      code1   0       1k
 R0      code0   0       1k
-xdac    vdd 0 iref done code4 code3 code2 code1 code0 out  bias_dac
+xdac    vdd 0 iref done hold code4 code3 code2 code1 code0 out  bias_dac
 Vout    out     sense   0
 Rsensor sense   0       10k noisy=0
 Csensor sense   0       2p

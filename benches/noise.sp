@@ -20,6 +20,7 @@ vin    sense 0 dc 0 ac 1
 * controls in normal mode at code 11, done through its driver impedance
 vdone  done_src 0 {vdd}
 rdone  done_src done 1k
+rhold  done_src hold 1k
 vfast  fast 0 0
 vcmp   cmp_enable 0 0
 vc4    code4 0 0
@@ -29,7 +30,7 @@ vc1    code1 0 {vdd}
 vc0    code0 0 {vdd}
 
 xchan  vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done decision cacmar
++ fast cmp_enable done hold decision cacmar
 cloadp outp 0 1p
 cloadn outn 0 1p
 

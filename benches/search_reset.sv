@@ -13,10 +13,12 @@ module search_reset;
     logic       clk      = 1'b0;
     logic       rst_n;
     logic       decision;
+    logic       overload;
     logic [4:0] code;
     logic       fast;
     logic       cmp_enable;
     logic       done;
+    logic       hold;
 
     logic       driving         = 1'b0;
     logic       watching        = 1'b0;
@@ -28,10 +30,12 @@ module search_reset;
         .clk        (clk),
         .rst_n      (rst_n),
         .decision   (decision),
+        .overload   (overload),
         .code       (code),
         .fast       (fast),
         .cmp_enable (cmp_enable),
-        .done       (done)
+        .done       (done),
+        .hold       (hold)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -40,13 +44,13 @@ module search_reset;
     // Checks
     // ------------------------------------------------------------------------
     task automatic check_known(input string where);
-        logic [7:0] outputs;
-        outputs = {code, fast, cmp_enable, done};
-        for (int index = 0; index < 8; index++)
+        logic [8:0] outputs;
+        outputs = {code, fast, cmp_enable, done, hold};
+        for (int index = 0; index < 9; index++)
             if ($isunknown(outputs[index])) unknown_outputs++;
         if ($isunknown(outputs))
-            $display("unknown output %s at %0t ns: code %b fast %b cmp_enable %b done %b",
-                     where, $time, code, fast, cmp_enable, done);
+            $display("unknown output %s at %0t ns: code %b fast %b cmp_enable %b done %b hold %b",
+                     where, $time, code, fast, cmp_enable, done, hold);
     endtask
 
     // An unknown bit is counted once, by check_known, and not again here.
@@ -67,6 +71,10 @@ module search_reset;
         if (!$isunknown(done) && done != 1'b0) begin
             wrong_values++;
             $display("done %b after reset %s, expected 0", done, where);
+        end
+        if (!$isunknown(hold) && hold != 1'b0) begin
+            wrong_values++;
+            $display("hold %b after reset %s, expected 0", hold, where);
         end
     endtask
 
@@ -104,12 +112,13 @@ module search_reset;
     endtask
 
     initial begin
-        // Power-up, the comparator output unknown
+        // Power-up, the comparator and detector outputs unknown
         decision = 1'bx;
+        overload = 1'bx;
         rst_n    = 1'b0;
         cycles(3);
         #(PERIOD / 4);
-        check_reset("at power-up with decision unknown");
+        check_reset("at power-up with decision and overload unknown");
         watching = 1'b1;
 
         // The first decision is sampled on the third rising edge of the
@@ -119,6 +128,8 @@ module search_reset;
         cycles(2);
         driving = 1'b1;
 
+        // The detector settles during the trials, which ignore it.
+        overload = 1'b0;
         @(posedge done);
         cycles(2);
         assert_reset("after a finished search");
@@ -135,8 +146,21 @@ module search_reset;
         cycles(20);
         assert_reset("during the settle count");
 
-        // A search must still finish after the last reset.
+        // Reset in the middle of an overload sequence, the detector still
+        // tripped
         rst_n = 1'b1;
+        @(posedge done);
+        cycles(5);
+        #(PERIOD / 3) overload = 1'b1;
+        @(posedge fast);
+        cycles(10);
+        assert_reset("during an overload sequence");
+
+        // A search must still finish after the last reset, with the detector
+        // tripped through the trials.
+        rst_n = 1'b1;
+        @(negedge cmp_enable);
+        #(PERIOD / 3) overload = 1'b0;
         @(posedge done);
         cycles(2);
 

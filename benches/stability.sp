@@ -25,6 +25,8 @@ vfast  fast_src 0 {fastmode*vdd}
 rfast  fast_src fast 1k
 vdone  done_src 0 {(1-fastmode)*vdd}
 rdone  done_src done 1k
+vhold  hold_src 0 {vdd}
+rhold  hold_src hold 1k
 vcmp   cmp_enable 0 0
 vc4    code4 0 0
 vc3    code3 0 {vdd}
@@ -36,7 +38,7 @@ vc0    code0 0 {vdd}
 * Channel with the loop probe between the OTA and the gate
 * ----------------------------------------------------------------------------
 xchan  vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done decision ota_out gate gate cacmar_core
++ fast cmp_enable done hold decision ota_out gate gate cacmar_core
 cloadp outp 0 1p
 cloadn outn 0 1p
 

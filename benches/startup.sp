@@ -29,6 +29,7 @@ rclk    low         clk        1k
 rfast   high        fast       1k
 rcmp    low         cmp_enable 1k
 rdone   low         done       1k
+rhold   low         hold       1k
 rc4     low         code4      1k
 rc3     low         code3      1k
 rc2     low         code2      1k
@@ -39,7 +40,7 @@ rsen    sense       0 20k
 csen    sense       0 2p
 
 xchan   vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done decision cacmar
++ fast cmp_enable done hold decision cacmar
 cloadp  outp        0 1p
 cloadn  outn        0 1p
 

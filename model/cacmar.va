@@ -7,13 +7,14 @@
 
 module cacmar_model (vdd, vss, sense, outp, outn, iref, vtarget, clk,
                      code4, code3, code2, code1, code0, fast, cmp_enable, done,
-                     decision);
+                     hold, decision, overload);
 
     inout  vdd, vss, sense, outp, outn, iref;
-    input  vtarget, clk, code4, code3, code2, code1, code0, fast, cmp_enable, done;
-    output decision;
+    input  vtarget, clk, code4, code3, code2, code1, code0, fast, cmp_enable, done, hold;
+    output decision, overload;
     electrical vdd, vss, sense, outp, outn, iref, vtarget, clk;
-    electrical code4, code3, code2, code1, code0, fast, cmp_enable, done, decision;
+    electrical code4, code3, code2, code1, code0, fast, cmp_enable, done, hold, decision;
+    electrical overload;
     electrical gate, vop, von, second;
 
     // ========================================================================
@@ -71,6 +72,10 @@ module cacmar_model (vdd, vss, sense, outp, outn, iref, vtarget, clk,
     parameter real vsteep     = 0.2e-3    from (0:inf);
     parameter real ctarget    = 8e-12     from [0:inf);
     parameter real rdecision  = 1e3       from (0:inf);
+
+    // overload detector, on |vop - von|
+    parameter real vtrip      = 30e-3     from (0:inf);
+    parameter real vtrip_edge = 1e-3      from (0:inf);
 
     // logic levels
     parameter real vswitch    = 20e-3     from (0:inf);
@@ -167,6 +172,13 @@ module cacmar_model (vdd, vss, sense, outp, outn, iref, vtarget, clk,
         settled = level(V(sense, vtarget), voff, vsteep);
         I(vtarget, vss)  <+ ddt(ctarget * V(vtarget, vss));
         I(decision, vss) <+ (V(decision, vss) - supply * enabled * settled) / rdecision;
+
+        // ====================================================================
+        // Overload detector, high outside the window
+        // ====================================================================
+
+        I(overload, vss) <+ (V(overload, vss)
+                             - supply * level(abs(V(vop, von)), vtrip, vtrip_edge)) / rdecision;
     end
 
 endmodule

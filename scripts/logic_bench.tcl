@@ -23,8 +23,13 @@ namespace eval logic_bench {
     variable margin_min 1e-3
     variable minutes    5
 
+    # shocks of the element after calibration, and the run lengths
+    variable shock_level 50e-3
+    variable tstop       90e-6
+    variable tstop_shock 240e-6
+
     variable vectors {clk rst_n code4 code3 code2 code1 code0 fast cmp_enable done
-        decision sense}
+        hold decision overload sense}
     variable code_bits {code4 code3 code2 code1 code0}
 }
 
@@ -84,6 +89,7 @@ proc logic_bench::schedule {} {
         decision_edges [lrange $code_edges 1 end] \
         cmp_enable [list 1 rise $last fall] \
         fast [list 1 fall $last rise $done fall] \
+        hold [list $last rise] \
         done_edge $done]
 }
 
@@ -91,20 +97,27 @@ proc logic_bench::schedule {} {
 # Cases
 # ----------------------------------------------------------------------------
 # A sensor in the middle of each code's band, then sensors with a DAC level
-# on vtarget, where the offset alone decides between two codes.
+# on vtarget, where the offset alone decides between two codes, then shocks
+# both ways after calibration at codes 11 and 3. Each case is a sensor, an
+# offset and a shock.
 proc logic_bench::cases {} {
     variable bits
     variable ibase
     variable istep
     variable vtarget
     variable margin_min
+    variable shock_level
     set cases {}
     for {set code 0} {$code < (1 << $bits)} {incr code} {
-        lappend cases [list [expr {$vtarget / ($ibase + $istep * ($code + 0.5))}] 0.0]
+        lappend cases [list [expr {$vtarget / ($ibase + $istep * ($code + 0.5))}] 0.0 0.0]
     }
     foreach code {1 10 21 31} {
         set rsensor [expr {$vtarget / ($ibase + $istep * $code)}]
-        lappend cases [list $rsensor 2e-3] [list $rsensor -2e-3]
+        lappend cases [list $rsensor 2e-3 0.0] [list $rsensor -2e-3 0.0]
+    }
+    foreach code {11 3} {
+        set rsensor [expr {$vtarget / ($ibase + $istep * ($code + 0.5))}]
+        lappend cases [list $rsensor 0.0 $shock_level] [list $rsensor 0.0 [expr {-$shock_level}]]
     }
     foreach case $cases {
         lassign $case rsensor voff
@@ -298,11 +311,40 @@ proc logic_bench::transitions {waves name release edges} {
 }
 
 # ----------------------------------------------------------------------------
+# Overload sequences
+# ----------------------------------------------------------------------------
+# After done, the search reads the detector through two flops, so the edge
+# that raises fast sees the level sampled two edges earlier. fast then stays
+# high for the settle count. Returns the expected transitions of fast.
+proc logic_bench::recoveries {waves edges done_edge} {
+    variable lead
+    variable settle_cycles
+    set expected {}
+    set edge [expr {$done_edge + 1}]
+    while {$edge <= [llength $edges]} {
+        set sampled [lindex $edges [expr {$edge - 3}]]
+        if {![bit_at $waves overload [expr {$sampled - $lead}]]} {
+            incr edge
+            continue
+        }
+        lappend expected $edge rise
+        set edge [expr {$edge + $settle_cycles}]
+        if {$edge > [llength $edges]} {
+            break
+        }
+        lappend expected $edge fall
+        incr edge
+    }
+    return $expected
+}
+
+# ----------------------------------------------------------------------------
 # Checks of one run
 # ----------------------------------------------------------------------------
 # Every failed check gives one message. The decision margin is the smallest
-# distance of sense from the trip point at a decision.
-proc logic_bench::check_run {waves rsensor voff} {
+# distance of sense from the trip point at a decision. A run with a shock
+# must hold an overload sequence, a run without one none.
+proc logic_bench::check_run {waves rsensor voff {shock 0.0}} {
     variable vtarget
     variable lead
     variable code_bits
@@ -318,17 +360,29 @@ proc logic_bench::check_run {waves rsensor voff} {
 
     # reset levels
     set levels [list [code_at $waves $release] [bit_at $waves fast $release] \
-        [bit_at $waves cmp_enable $release] [bit_at $waves done $release]]
-    if {$levels ne {0 1 0 0}} {
-        lappend failures "in reset, code fast cmp_enable done are $levels, expected 0 1 0 0"
+        [bit_at $waves cmp_enable $release] [bit_at $waves done $release] \
+        [bit_at $waves hold $release]]
+    if {$levels ne {0 1 0 0 0}} {
+        lappend failures "in reset, code fast cmp_enable done hold are $levels,\
+            expected 0 1 0 0 0"
     }
 
-    # control sequence
-    foreach name {cmp_enable fast} {
+    # control sequence, with any overload sequence after done
+    set recoveries [recoveries $waves $edges [dict get $plan done_edge]]
+    set expected [dict create cmp_enable [dict get $plan cmp_enable] \
+        fast [concat [dict get $plan fast] $recoveries] hold [dict get $plan hold]]
+    dict for {name transitions} $expected {
         set found [transitions $waves $name $release $edges]
-        if {$found ne [dict get $plan $name]} {
-            lappend failures "$name changes at edges {$found}, expected {[dict get $plan $name]}"
+        if {$found ne $transitions} {
+            lappend failures "$name changes at edges {$found}, expected {$transitions}"
         }
+    }
+    set sequences [expr {[llength $recoveries] / 4 + [llength $recoveries] % 4 / 2}]
+    if {$shock != 0 && $sequences == 0} {
+        lappend failures [format "no overload sequence after a shock of %g mV" [expr {$shock * 1e3}]]
+    }
+    if {$shock == 0 && $sequences > 0} {
+        lappend failures "an overload sequence from edge [lindex $recoveries 0] without a shock"
     }
     set found [transitions $waves done $release $edges]
     if {[llength $found] != 2 || [lindex $found 1] ne "rise"} {
@@ -392,16 +446,20 @@ proc logic_bench::check_run {waves rsensor voff} {
     if {$final != $expected} {
         lappend failures [format "final code %d, expected %d" $final $expected]
     }
-    return [dict create failures $failures code $final margin $margin]
+    return [dict create failures $failures code $final margin $margin sequences $sequences]
 }
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-# The deck with the run's sensor and offset in place of its defaults.
-proc logic_bench::deck {template root rsensor voff} {
+# The deck with the run's sensor, offset and shock in place of its defaults.
+# A run with a shock lasts until its overload sequence has ended.
+proc logic_bench::deck {template root rsensor voff {shock 0.0}} {
+    variable tstop
+    variable tstop_shock
     set text [string map [list {$ROOT} $root] $template]
-    foreach {name value} [list rsensor $rsensor voff $voff] {
+    set length [expr {$shock == 0 ? $tstop : $tstop_shock}]
+    foreach {name value} [list rsensor $rsensor voff $voff shock $shock tstop $length] {
         if {![regsub -line "^\\.param $name\\s*=.*$" $text ".param $name = $value" text]} {
             error "the deck sets no default $name"
         }
@@ -421,8 +479,8 @@ proc logic_bench::log_errors {text} {
 
 # One ngspice run in a folder of its own, because a reset in ngspice does
 # not restart Icarus.
-proc logic_bench::simulate {template root folder rsensor voff} {
-    return [run_search [deck $template $root $rsensor $voff] $root $folder]
+proc logic_bench::simulate {template root folder rsensor voff {shock 0.0}} {
+    return [run_search [deck $template $root $rsensor $voff $shock] $root $folder]
 }
 
 # A search deck in the given folder, with search.vvp linked beside it.
@@ -499,14 +557,16 @@ proc logic_bench::run {root folder} {
     set failures 0
     set passed {}
     set margin Inf
+    set sequences 0
     set table {}
     set number 0
     foreach case [cases] {
-        lassign $case rsensor voff
+        lassign $case rsensor voff shock
         incr number
         set name [format "case%02d" $number]
-        set waves [simulate $template $root [file join $folder $name] $rsensor $voff]
-        set result [check_run $waves $rsensor $voff]
+        set waves [simulate $template $root [file join $folder $name] $rsensor $voff $shock]
+        set result [check_run $waves $rsensor $voff $shock]
+        incr sequences [dict get $result sequences]
 
         set expected [expected_code $rsensor $voff]
         set missed [dict get $result failures]
@@ -519,15 +579,16 @@ proc logic_bench::run {root folder} {
             puts stderr [format "logic_bench: %s, %.1f Ohm, %g mV: %s" \
                 $name $rsensor [expr {$voff * 1e3}] $message]
         }
-        lappend table [format "%-7s %10.1f %9.1f %8d %5d %8d %9.2f" $name $rsensor \
-            [expr {$voff * 1e3}] $expected [dict get $result code] [llength $missed] \
-            [expr {[dict get $result margin] * 1e3}]]
+        lappend table [format "%-7s %10.1f %9.1f %8.0f %8d %5d %8d %9.2f" $name $rsensor \
+            [expr {$voff * 1e3}] [expr {$shock * 1e3}] $expected [dict get $result code] \
+            [llength $missed] [expr {[dict get $result margin] * 1e3}]]
     }
     fileutil::writeFile [file join $folder cases.txt] \
-        "[format "%-7s %10s %9s %8s %5s %8s %9s" case ohms offset_mv expected found failures margin_mv]\n[join $table \n]\n"
+        "[format "%-7s %10s %9s %8s %8s %5s %8s %9s" case ohms offset_mv shock_mv expected found failures margin_mv]\n[join $table \n]\n"
 
     return [dict create failures $failures codes_checked [llength $passed] \
-        unknown_outputs $unknown decision_margin_mv [expr {$margin * 1e3}]]
+        unknown_outputs $unknown decision_margin_mv [expr {$margin * 1e3}] \
+        overload_sequences $sequences]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

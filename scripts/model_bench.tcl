@@ -56,27 +56,64 @@ proc model_bench::noise_fit {en_low f_low en_high f_high} {
     return [list $enw $fcorner]
 }
 
-# Saturation voltage of vout = vsat tanh(gain vin / vsat), from one point of
-# the compressed curve, by bisection.
-proc model_bench::saturation_fit {gain vin vout} {
-    set linear [expr {$gain * $vin}]
-    if {$vin <= 0 || $vout <= 0 || $vout >= $linear} {
-        error "no compression to fit: $vout out of $linear"
+# A DC transfer written by wrdata: a header and two columns, input rising.
+proc model_bench::read_curve {path} {
+    if {![file isfile $path]} {
+        error "no transfer curve $path"
     }
-    set low [expr {$vout}]
-    set high [expr {$vout * 1e3}]
-    if {$high * tanh($linear / $high) < $vout} {
-        error "compression of $vout out of $linear is too small to fit"
+    set lines [split [string trim [fileutil::cat $path]] \n]
+    if {[llength [lindex $lines 0]] != 2 || [string is double -strict [lindex $lines 0 0]]} {
+        error "$path has no header of two vector names"
     }
-    for {set step 0} {$step < 200} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {$middle * tanh($linear / $middle) < $vout} {
-            set low $middle
+    set curve {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {llength $line} count] || $count != 2
+                || ![string is double -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 1]]} {
+            error "line $number of $path cannot be parsed"
+        }
+        if {[llength $curve] > 0 && [lindex $line 0] <= [lindex $curve end-1]} {
+            error "the input does not rise at line $number of $path"
+        }
+        lappend curve {*}$line
+    }
+    if {[llength $curve] < 10} {
+        error "$path holds fewer than five points"
+    }
+    return $curve
+}
+
+# Saturation voltage of vout = vsat tanh(gain vin / vsat), least squares over
+# a large-signal transfer, by golden section on a log scale. The curve must
+# compress, or the fit has no minimum inside its range.
+proc model_bench::saturation_fit {gain curve} {
+    set error_of {{gain curve vsat} {
+        set sum 0.0
+        foreach {vin vout} $curve {
+            set sum [expr {$sum + ($vsat * tanh($gain * $vin / $vsat) - $vout) ** 2}]
+        }
+        return $sum
+    }}
+    set low [expr {log(1e-3)}]
+    set high [expr {log(1e2)}]
+    set ratio [expr {(sqrt(5) - 1) / 2}]
+    for {set step 0} {$step < 100} {incr step} {
+        set first [expr {$high - $ratio * ($high - $low)}]
+        set second [expr {$low + $ratio * ($high - $low)}]
+        if {[apply $error_of $gain $curve [expr {exp($first)}]]
+                < [apply $error_of $gain $curve [expr {exp($second)}]]} {
+            set high $second
         } else {
-            set high $middle
+            set low $first
         }
     }
-    return [expr {($low + $high) / 2}]
+    set vsat [expr {exp(($low + $high) / 2)}]
+    if {$vsat > 0.99 * 1e2 || $vsat < 1.01 * 1e-3} {
+        error "the transfer does not compress within the fit's range"
+    }
+    return $vsat
 }
 
 # Spot noise ahead of a one-pole filter at fpole.
@@ -118,13 +155,13 @@ proc model_bench::gain_error {model_db transistor_db} {
 # ----------------------------------------------------------------------------
 # Model parameters from the block figures
 # ----------------------------------------------------------------------------
-proc model_bench::parameters {dac input ota second} {
+proc model_bench::parameters {dac input ota second curve} {
     require $dac {ibase istep vref_drop cdac} "the DAC bench"
     require $input {vg0 vop0 vos_ota a1_10k a1_1k a1_100k cin c1 f1 en_1k en_10k en_100k
         von_1k von_10k von_100k rout1 gm1_2} "the input stage bench"
     require $ota {gm_normal gm_fast imax_high_normal imax_low_normal imax_high_fast
         imax_low_fast von0 fvon inota_1k inota_10k inota_100k} "the OTA bench"
-    require $second {a2 f2 swing_high swing_low vcm2} "the second stage bench"
+    require $second {a2 f2 vcm2} "the second stage bench"
 
     set rout1 [dict get $input rout1]
     set a1 [dict get $input a1_10k]
@@ -146,9 +183,7 @@ proc model_bench::parameters {dac input ota second} {
         [on_capacitance [dict get $ota inota_100k] 1e5 $cgate]]]
     lassign [noise_fit $en_10k 1e4 $en_100k 1e5] enw fcorner
     set a2 [dict get $second a2]
-    # the mean of both sides, as the model's compression is odd
-    set swing [expr {([dict get $second swing_high] + [dict get $second swing_low]) / 2}]
-    set vsat2 [saturation_fit $a2 0.06 $swing]
+    set vsat2 [saturation_fit $a2 $curve]
 
     return [dict create \
         ibase      [dict get $dac ibase] \
@@ -256,12 +291,13 @@ proc model_bench::run {root header netlist folder} {
     set second [simulate second_stage [deck $template(second_stage) $header $netlist $root \
         [dict create von0 [dict get $input von0]]] $folder]
 
-    set parameters [parameters $dac $input $ota $second]
+    set curve [read_curve [file join $folder second_stage_curve.data]]
+    set parameters [parameters $dac $input $ota $second $curve]
     fileutil::writeFile [file join $folder cacmar_model.sp] [model_card $parameters]
 
     # the same bench around the transistors and around the model
     set channel [fileutil::cat [file join $root benches model channel.sp]]
-    set ports "vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0\n+ fast cmp_enable done decision"
+    set ports "vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0\n+ fast cmp_enable done hold decision"
     fileutil::writeFile [file join $folder channel_instance.sp] \
         ".include \"$root/spice/cacmar.sp\"\nxchan $ports cacmar\n"
     set transistors [simulate channel_transistors \
@@ -270,14 +306,16 @@ proc model_bench::run {root header netlist folder} {
         ".include cacmar_model.sp\nnchan $ports cacmar_model\n"
     set model [simulate channel_model \
         [deck $channel $header $netlist $root [dict create rsensor $sensor]] $folder]
-    require $transistors gain_10k "the transistor channel"
-    require $model gain_10k "the model channel"
+    set gains {gain_1k gain_10k gain_150k}
+    require $transistors $gains "the transistor channel"
+    require $model $gains "the model channel"
 
     set result $parameters
     dict set result gain_transistors [dict get $transistors gain_10k]
     dict set result gain_model [dict get $model gain_10k]
-    dict set result gain_error [gain_error [dict get $model gain_10k] \
-        [dict get $transistors gain_10k]]
+    foreach gain $gains error {gain_error_1k gain_error gain_error_150k} {
+        dict set result $error [gain_error [dict get $model $gain] [dict get $transistors $gain]]
+    }
     return $result
 }
 

@@ -8,9 +8,9 @@
 * Channel
 * ----------------------------------------------------------------------------
 .subckt cacmar vdd vss sense outp outn iref vtarget clk
-+ code4 code3 code2 code1 code0 fast cmp_enable done decision
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
 xcore  vdd vss sense outp outn iref vtarget clk
-+ code4 code3 code2 code1 code0 fast cmp_enable done decision
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
 + gate gate gate cacmar_core
 .ends cacmar
 
@@ -21,11 +21,25 @@ xcore  vdd vss sense outp outn iref vtarget clk
 * gate of M1, which the level above joins. The stability and AC benches
 * insert their probes there.
 .subckt cacmar_core vdd vss sense outp outn iref vtarget clk
-+ code4 code3 code2 code1 code0 fast cmp_enable done decision
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
++ ota_out c1_top gate
+xblocks vdd vdd vdd vdd vdd vdd vss sense outp outn iref vtarget clk
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
++ ota_out c1_top gate cacmar_blocks
+.ends cacmar_core
+
+* ----------------------------------------------------------------------------
+* Blocks, each on a supply pin of its own
+* ----------------------------------------------------------------------------
+* The supply bench drives the pins apart to find each block's share of the
+* supply coupling. Every other level joins them.
+.subckt cacmar_blocks vdd_dac vdd_ota vdd_input vdd_second vdd_bias vdd_cmp vss
++ sense outp outn iref vtarget clk
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
 + ota_out c1_top gate
 
 * sensor bias
-xdac   vdd vss iref done code4 code3 code2 code1 code0 sense bias_dac
+xdac   vdd_dac vss iref done hold code4 code3 code2 code1 code0 sense bias_dac
 
 * coupling capacitor C1, 60 pF
 xc1    c1_top sense sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=40 m=40
@@ -33,13 +47,13 @@ xc1    c1_top sense sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=40 m=40
 cbot   sense vss 1.2p
 
 * amplifier
-xbias  vdd vss irep iota iss vcasn bias_core
-xin    vdd vss gate vcasn vop input_stage
-xota   vdd vss vop ota_out von fast done irep iota feedback_ota
-xss    vdd vss vop von outp outn iss second_stage
+xbias  vdd_bias vss irep iota iss vcasn bias_core
+xin    vdd_input vss gate vcasn vop input_stage
+xota   vdd_ota vss vop ota_out von fast done irep iota feedback_ota
+xss    vdd_second vss vop von outp outn iss second_stage
 * vop from the drawn input stage to the OTA and second stage, wire estimate
 cvop   vop vss 100f
 
 * calibration
-xcmp   vdd vss sense vtarget clk cmp_enable decision comparator
-.ends cacmar_core
+xcmp   vdd_cmp vss sense vtarget clk cmp_enable decision comparator
+.ends cacmar_blocks

@@ -7,7 +7,8 @@
 
 .subckt cacmar_system vdd vss sense outp outn iref vtarget clk rst_n
 xchan  vdd vss sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done decision cacmar
-xlogic vdd vss clk rst_n decision code4 code3 code2 code1 code0
-+ fast cmp_enable done search_logic
++ fast cmp_enable done hold decision cacmar
+xlogic vdd vss clk rst_n decision overload code4 code3 code2 code1 code0
++ fast cmp_enable done hold search_logic
+roverload overload vss 1meg  $ TEMPORARY until the detector is wired
 .ends cacmar_system

@@ -16,15 +16,15 @@ C {opin.sym} -500 -1050 0 0 {name=p6 lab=casc}
 C {sky130_fd_pr/res_high_po.sym} 0 -1100 0 0 {name=RRA W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -1130 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -1070 0 1 {name=l2 lab=ra}
-C {lab_pin.sym} -20 -1100 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} -20 -1100 0 0 {name=l3 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 0 -900 0 0 {name=RRB W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -930 0 1 {name=l4 lab=ra}
 C {lab_pin.sym} 0 -870 0 1 {name=l5 lab=rb}
-C {lab_pin.sym} -20 -900 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} -20 -900 0 0 {name=l6 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 0 -700 0 0 {name=RRC W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -730 0 1 {name=l7 lab=rb}
 C {lab_pin.sym} 0 -670 0 1 {name=l8 lab=rs}
-C {lab_pin.sym} -20 -700 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} -20 -700 0 0 {name=l9 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MR L=4 W=32 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l10 lab=rs}
 C {lab_pin.sym} -20 -300 0 0 {name=l11 lab=iref}
@@ -41,8 +41,12 @@ sits where the units sit} 140 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -900 0 0 {name=RF[12:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -930 0 1 {name=l18 lab=fol,f[11:0]}
 C {lab_pin.sym} 400 -870 0 1 {name=l19 lab=f[11:0],gate}
-C {lab_pin.sym} 380 -900 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} 380 -900 0 0 {name=l20 lab=vdd}
 T {3 MOhm: 13 segments in series} 340 -1000 0 0 0.25 0.25 {}
+T {Every resistor body is an n-well on vdd.
+Over the substrate, the poly's capacitance
+to ground carried supply ripple into the
+gate line and the units.} -260 -1250 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=MF[11:0] L=20 W=100 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 380 -500 0 0 {name=l22 lab=gate}
@@ -94,7 +98,7 @@ it pulls the filter capacitance down from vdd after power-up.} 760 -1400 0 0 0.2
 C {sky130_fd_pr/res_high_po.sym} 400 -100 0 0 {name=RK[3:0] W=0.70 L=501.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -130 0 1 {name=l57 lab=iref,k[2:0]}
 C {lab_pin.sym} 400 -70 0 1 {name=l58 lab=k[2:0],casc}
-C {lab_pin.sym} 380 -100 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 380 -100 0 0 {name=l59 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 150 0 0 {name=MK L=20 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 380 150 0 0 {name=l61 lab=casc}

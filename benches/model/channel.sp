@@ -1,6 +1,6 @@
-Cacmar model against transistors: channel gain at 10 kHz
+Cacmar model against transistors: channel gain at 1, 10 and 150 kHz
 * ----------------------------------------------------------------------------
-* channel.sp : sensor-to-output gain at 10 kHz, transistors or model
+* channel.sp : sensor-to-output gain in the band, transistors or model
 * ----------------------------------------------------------------------------
 * The model bench writes channel_instance.sp in the run folder, with either
 * the transistor channel or the model under the instance name xchan.
@@ -31,6 +31,7 @@ vtone  tone 0 dc 0 ac 1
 * normal mode after calibration, done through its driver impedance
 vdone  done_src 0 {vdd}
 rdone  done_src done 1k
+rhold  done_src hold 1k
 vfast  fast 0 0
 vcmp   cmp_enable 0 0
 vc4    code4 0 {bit4 * vdd}
@@ -46,8 +47,13 @@ cloadn outn 0 1p
 .control
 save v(outp) v(outn)
 op
-ac lin 1 10k 10k
-let gain_10k = db(v(outp) - v(outn))
+ac dec 20 500 200k
+let gain = db(v(outp) - v(outn))
+meas ac gain_1k find gain at = 1k
+meas ac gain_10k find gain at = 10k
+meas ac gain_150k find gain at = 150k
+echo "gain_1k = $&gain_1k"
 echo "gain_10k = $&gain_10k"
+echo "gain_150k = $&gain_150k"
 .endc
 .end

@@ -9,13 +9,14 @@ vdd    vdd 0 {vdd}
 iref   iref 0 1u
 vdone  done_src 0 0
 rdone  done_src done 1k
+rhold  done_src hold 1k
 vc4    code4 0 0
 vc3    code3 0 0
 vc2    code2 0 0
 vc1    code1 0 0
 vc0    code0 0 0
 
-xdac   vdd 0 iref done code4 code3 code2 code1 code0 out bias_dac
+xdac   vdd 0 iref done hold code4 code3 code2 code1 code0 out bias_dac
 vsense out sense_held dc 0
 vheld  sense_held 0 dc 0.25 ac 1
 

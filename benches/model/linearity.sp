@@ -19,6 +19,7 @@ csen   sense 0 2p
 vtone  tone 0 dc 0 sin(0 {amplitude} 10k)
 
 vdone  done 0 {vdd}
+vhold  hold 0 {vdd}
 vfast  fast 0 0
 vcmp   cmp_enable 0 0
 vc4    code4 0 0
@@ -28,7 +29,7 @@ vc1    code1 0 {vdd}
 vc0    code0 0 {vdd}
 
 nchan  vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done decision cacmar_model
++ fast cmp_enable done hold decision overload cacmar_model
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -42,14 +42,11 @@ meas ac f2 when gain = edge fall = 1
 echo "a2 = $&a2"
 echo "f2 = $&f2"
 
-* transfer at 60 mV either side, offset removed, the stage inverting
-alter vdiff dc = 60m
-op
-let swing_high = -(v(outp) - v(outn) - $offset)
-echo "swing_high = $&swing_high"
-alter vdiff dc = -60m
-op
-let swing_low = v(outp) - v(outn) - $offset
-echo "swing_low = $&swing_low"
+* large-signal transfer, offset removed, the stage inverting
+dc vdiff -0.3 0.3 0.01
+let transfer = -(v(outp) - v(outn) - $offset)
+set wr_singlescale
+set wr_vecnames
+wrdata second_stage_curve.data transfer
 .endc
 .end

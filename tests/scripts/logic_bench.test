@@ -26,9 +26,9 @@ proc full_search {} {
     set logic_bench::settle_cycles 64
 }
 
-proc check {name {rsensor 20e3} {voff 0.0}} {
+proc check {name {rsensor 20e3} {voff 0.0} {shock 0.0}} {
     set waves [logic_bench::read_waves [case $name] $logic_bench::vectors]
-    logic_bench::check_run $waves $rsensor $voff
+    logic_bench::check_run $waves $rsensor $voff $shock
 }
 
 # ----------------------------------------------------------------------------
@@ -67,27 +67,45 @@ test trials_agree {the search ends on the expected code for every case} -body {
     set wrong
 } -result {}
 
-test cases_reach_every_code {forty runs reach the 32 codes} -body {
+test cases_reach_every_code {forty-four runs reach the 32 codes} -body {
     set codes {}
     foreach case [logic_bench::cases] {
-        lappend codes [logic_bench::expected_code {*}$case]
+        lassign $case rsensor voff
+        lappend codes [logic_bench::expected_code $rsensor $voff]
     }
     list [llength $codes] [llength [lsort -unique $codes]]
-} -result {40 32}
+} -result {44 32}
 
 test cases_offset_decides {each offset run ends one code above its pair} -body {
     set found {}
-    foreach {high low} [lrange [logic_bench::cases] 32 end] {
-        lappend found [expr {[logic_bench::expected_code {*}$high]
-            - [logic_bench::expected_code {*}$low]}]
+    foreach {high low} [lrange [logic_bench::cases] 32 39] {
+        lassign $high rsensor_high voff_high
+        lassign $low rsensor_low voff_low
+        lappend found [expr {[logic_bench::expected_code $rsensor_high $voff_high]
+            - [logic_bench::expected_code $rsensor_low $voff_low]}]
     }
     set found
 } -result {1 1 1 1}
+
+test cases_shocks {shocks both ways at codes 11 and 3, the others none} -body {
+    set found {}
+    foreach case [logic_bench::cases] {
+        lassign $case rsensor voff shock
+        if {$shock != 0} {
+            lappend found [logic_bench::expected_code $rsensor $voff] [expr {$shock * 1e3}]
+        }
+    }
+    set found
+} -result {11 50.0 11 -50.0 3 50.0 3 -50.0}
 
 test schedule_full {edges of the sequence in rtl/search.sv} -body {
     set plan [logic_bench::schedule]
     list [dict get $plan code_edges] [dict get $plan fast] [dict get $plan done_edge]
 } -result {{1 4 7 10 13 16} {1 fall 16 rise 80 fall} 80}
+
+test schedule_hold {hold rises with the end of the trials and stays} -body {
+    dict get [logic_bench::schedule] hold
+} -result {16 rise}
 
 test smallest_margin_both_orders {the smallest margin either way round} -body {
     set first [list [dict create margin 0.003] [dict create margin 0.008]]
@@ -153,6 +171,43 @@ test run_other_sensor {the same search for another sensor fails its steps} -setu
     llength [dict get [check known.data 30e3] failures]
 } -cleanup full_search -result 8
 
+test run_hold_late {hold rising a cycle late is found} -setup short_search -body {
+    dict get [check hold_late.data] failures
+} -cleanup full_search -result {{hold changes at edges {7 rise}, expected {6 rise}}}
+
+# ----------------------------------------------------------------------------
+# Overload sequences
+# ----------------------------------------------------------------------------
+# The detector is high from 9.75 to 11.75 us. Edge 12 sees the level of
+# edge 10 and raises fast, which falls two edges later in the short search.
+test recoveries_known {the sequence expected from the detector's level} -setup short_search -body {
+    set waves [logic_bench::read_waves [case overload_sequence.data] $logic_bench::vectors]
+    lassign [logic_bench::clock_edges $waves] release edges
+    logic_bench::recoveries $waves $edges 8
+} -cleanup full_search -result {12 rise 14 fall}
+
+test run_overload_sequence {a shock answered by an overload sequence passes} -setup short_search -body {
+    set result [check overload_sequence.data 20e3 0.0 0.05]
+    list [dict get $result failures] [dict get $result sequences]
+} -cleanup full_search -result {{} 1}
+
+test run_overload_ignored {a search that ignores the detector is found} -setup short_search -body {
+    dict get [check overload_ignored.data 20e3 0.0 0.05] failures
+} -cleanup full_search -result {{fast changes at edges {1 fall 6 rise 8 fall}, expected {1 fall 6 rise 8 fall 12 rise 14 fall}}}
+
+test run_overload_masked {the detector is ignored during the trials} -setup short_search -body {
+    set result [check overload_masked.data]
+    list [dict get $result failures] [dict get $result sequences]
+} -cleanup full_search -result {{} 0}
+
+test run_shock_unanswered {a shock that never trips the detector is found} -setup short_search -body {
+    dict get [check known.data 20e3 0.0 -0.05] failures
+} -cleanup full_search -result {{no overload sequence after a shock of -50 mV}}
+
+test run_sequence_without_shock {a sequence in a run without a shock is found} -setup short_search -body {
+    dict get [check overload_sequence.data] failures
+} -cleanup full_search -result {{an overload sequence from edge 12 without a shock}}
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
@@ -200,11 +255,15 @@ test reset_missing {a project without the reset test fails} -setup {
     removeDirectory reset_missing
 } -returnCodes error -match glob -result {no reset test *search_reset.sv}
 
+set template "title\n.param rsensor = 20k\n.param voff    = 0\n.param shock   = 0\n.param tstop   = 90u\npre_osdi \$ROOT/m.osdi\n"
+
 test deck_parameters {the run's sensor and offset replace the defaults} -body {
-    set text [logic_bench::deck "title\n.param rsensor = 20k\n.param voff    = 0\npre_osdi \$ROOT/m.osdi\n" \
-        /project 9049.8 -0.002]
-    split [string trim $text] \n
-} -result {title {.param rsensor = 9049.8} {.param voff = -0.002} {pre_osdi /project/m.osdi}}
+    split [string trim [logic_bench::deck $template /project 9049.8 -0.002]] \n
+} -result {title {.param rsensor = 9049.8} {.param voff = -0.002} {.param shock = 0.0} {.param tstop = 9e-5} {pre_osdi /project/m.osdi}}
+
+test deck_shock {a run with a shock lasts longer} -body {
+    lrange [split [string trim [logic_bench::deck $template /project 9049.8 0.0 -0.05]] \n] 3 4
+} -result {{.param shock = -0.05} {.param tstop = 0.00024}}
 
 test deck_no_default {a deck without a default offset fails} -body {
     logic_bench::deck "title\n.param rsensor = 20k\n" /project 9049.8 0.0

@@ -14,6 +14,10 @@ proc case {name} {
     fileutil::cat [file join $::cases $name]
 }
 
+proc case_path {name} {
+    file join $::cases $name
+}
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -56,18 +60,30 @@ test noise_fit_steep {a fall faster than 1/f fails} -body {
     model_bench::noise_fit 100e-9 1e3 1e-9 1e5
 } -returnCodes error -match glob -result {*fall faster than 1/f}
 
-# 0.5 V saturation, gain 7, 60 mV in: 0.5 tanh(0.84) = 0.34328 V
-test saturation_known {the saturation voltage comes back} -body {
-    format %.4f [model_bench::saturation_fit 7 0.06 [expr {0.5 * tanh(0.84)}]]
+# 0.5 V saturation, gain 7, over +-300 mV
+test saturation_known {the saturation voltage comes back from a curve} -body {
+    format %.4f [model_bench::saturation_fit 7 [model_bench::read_curve [case_path curve_known.data]]]
 } -result 0.5000
 
-test saturation_none {no compression fails} -body {
-    model_bench::saturation_fit 7 0.06 0.42
-} -returnCodes error -match glob -result {no compression to fit*}
+test saturation_wide {a curve that saturates at 1 V gives 1 V} -body {
+    format %.4f [model_bench::saturation_fit 7 [model_bench::read_curve [case_path curve_wide.data]]]
+} -result 1.0000
 
-test saturation_sign {an inverted swing fails} -body {
-    model_bench::saturation_fit 7 0.06 -0.40
-} -returnCodes error -match glob -result {no compression to fit*}
+test saturation_none {a curve that does not compress fails} -body {
+    model_bench::saturation_fit 7 [model_bench::read_curve [case_path curve_linear.data]]
+} -returnCodes error -result {the transfer does not compress within the fit's range}
+
+test curve_missing {a missing curve fails} -body {
+    model_bench::read_curve [case_path nothing.data]
+} -returnCodes error -match glob -result {no transfer curve *nothing.data}
+
+test curve_garbled {a value that is not a number fails} -body {
+    model_bench::read_curve [case_path curve_garbled.data]
+} -returnCodes error -match glob -result {line 22 of *curve_garbled.data cannot be parsed}
+
+test curve_falling {an input that does not rise fails} -body {
+    model_bench::read_curve [case_path curve_falling.data]
+} -returnCodes error -match glob -result {the input does not rise at line 3 of *}
 
 test unfiltered_known {one pole at its corner takes 3 dB} -body {
     format %.4f [model_bench::unfiltered 1.0 300 300]
@@ -135,7 +151,7 @@ test simulate_known {a deck's echo comes back as a figure} -setup {
 } -result 0.75
 
 test missing_figure {a block figure that is missing stops the parameters} -body {
-    model_bench::parameters {ibase 4e-6 istep 0.75e-6 vref_drop 1.2} {} {} {}
+    model_bench::parameters {ibase 4e-6 istep 0.75e-6 vref_drop 1.2} {} {} {} {}
 } -returnCodes error -result {the DAC bench printed no cdac}
 
 cleanupTests

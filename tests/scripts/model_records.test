@@ -71,14 +71,14 @@ test calibrated_not_done {a run that ends before done fails} -body {
 
 test search_deck_card {the model line becomes the corner's card} -body {
     set text [model_records::search_deck \
-        "title\n.param vdd = 1.8\n.param rsensor = 20k\n.param voff = 0\n.model cacmar_model cacmar_model voff = {voff}\n.end" \
+        "title\n.param vdd = 1.8\n.param rsensor = 20k\n.param voff = 0\n.param shock = 0\n.param tstop = 90u\n.model cacmar_model cacmar_model voff = {voff}\n.end" \
         /project 33e3 1.62 /cards/tt.sp]
     lrange [split $text \n] 1 end-1
-} -result {{.param vdd = 1.62} {.param rsensor = 33e3} {.param voff = 0} {.include "/cards/tt.sp"}}
+} -result {{.param vdd = 1.62} {.param rsensor = 33e3} {.param voff = 0} {.param shock = 0.0} {.param tstop = 9e-5} {.include "/cards/tt.sp"}}
 
 test search_deck_no_model {a deck without the model line fails} -body {
     model_records::search_deck \
-        "title\n.param vdd = 1.8\n.param rsensor = 20k\n.param voff = 0\n.end" \
+        "title\n.param vdd = 1.8\n.param rsensor = 20k\n.param voff = 0\n.param shock = 0\n.param tstop = 90u\n.end" \
         /project 33e3 1.62 /cards/tt.sp
 } -returnCodes error -result {the search deck has no model line}
 
