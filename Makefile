@@ -25,7 +25,8 @@ SENSOR   ?= 20k
 CORNER   ?= tt_1v80_27
 
 .PHONY: all build netlists cosim typ cal crossed results test unit signoff pending \
-        core model model-noise model-linearity model-sensors logic reset flow datasheet clean
+        core antenna antenna-fault model model-noise model-linearity model-sensors logic reset \
+        flow datasheet clean
 
 all: build
 
@@ -100,12 +101,48 @@ $(BUILD)/reduced/%.spice: $(BUILD)/extracted/%.spice scripts/netlist_reduce.tcl
 	@mkdir -p $(@D)
 	tclsh scripts/netlist_reduce.tcl $< $@
 
-# Draws both core cells, checks them (DRC, LVS) and extracts them, then plots them.
-core: $(CORE_GDS) netlists
+# Draws both core cells, checks them (antennas, DRC, LVS) and extracts them,
+# then plots them.
+core: $(CORE_GDS) netlists antenna
 	signoff run signoff/dac_array.toml --only drc,lvs,pex
 	signoff run signoff/input_stage.toml --only drc,lvs,pex
 	$(PYTHON_EXE) scripts/layout_plot.py $(BUILD)/layout/dac_array.gds doc/plots/dac_array.png
 	$(PYTHON_EXE) scripts/layout_plot.py $(BUILD)/layout/input_stage.gds doc/plots/input_stage.png
+
+# Magic's antenna check of each core cell. A report is kept only when the
+# cell is clean, so a failed check runs again next time.
+ANTENNA_REPORTS := $(patsubst $(BUILD)/layout/%.gds,$(BUILD)/antenna/%.txt,$(CORE_GDS))
+
+antenna: $(ANTENNA_REPORTS)
+
+$(BUILD)/antenna/%.txt: $(BUILD)/layout/%.gds scripts/antenna_check.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/antenna_check.tcl $< $* $(BUILD)/antenna/$* | tee $@.part
+	@mv $@.part $@
+
+# The planted antenna fault goes onto a copy of the tree in a temporary
+# folder. The target passes only when the check there reports violations,
+# all of them on the line whose diode the patch removes.
+ANTENNA_FAULT     := tests/faults/dac_array_antenna_diode.patch
+ANTENNA_FAULT_NET := code0
+
+antenna-fault:
+	@work=$$(mktemp -d /tmp/antenna-fault.XXXXXX) && trap 'rm -rf "$$work"' EXIT && \
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$$work" && \
+	cd "$$work" && patch -p1 --batch --quiet < $(ANTENNA_FAULT) && \
+	$(MAKE) --no-print-directory build/layout/dac_array.gds > draw.log 2>&1 || \
+	  { tail -5 draw.log; echo "antenna-fault: the patched array was not drawn"; exit 1; }; \
+	status=0; \
+	tclsh scripts/antenna_check.tcl build/layout/dac_array.gds dac_array build/antenna/dac_array \
+	  > report.txt 2>&1 || status=$$?; \
+	cat report.txt; \
+	found=$$(grep -c ' pass .* net ' report.txt); \
+	others=$$(grep ' pass .* net ' report.txt | grep -vc ' net $(ANTENNA_FAULT_NET) '); \
+	if [ $$status -ne 1 ] || [ $$found -eq 0 ] || [ $$others -ne 0 ]; then \
+	  echo "antenna-fault: not caught (exit $$status, $$found violations, $$others off $(ANTENNA_FAULT_NET))"; \
+	  exit 1; \
+	fi; \
+	echo "antenna-fault: caught, $$found violations on $(ANTENNA_FAULT_NET)"
 
 # ----------------------------------------------------------------------------
 # Benches

@@ -130,55 +130,87 @@ set dac(pattern) {
     {2 4 3 4 2 4 3 4}
 }
 
-# Resistor segment pairs, each pair mirrored about the middle of the bank, are
-# shared out from the centre in proportion to each owner's count.
-set dac(pairs) {4 32 3 16 2 8 1 4 0 2 base 6}
-
-# Segments: four for each of the 31 units, three for each of the 4 base strings
-set dac(segments) 136
-
+# Counts. Each unit is a string of unit_segments, and the base is base_strings
+# strings of base_segments in parallel, drawn as two halves of base_fingers.
 # Geometry in um. The segment is 0.70 um wide, just off the kit's 0.69 um bin,
 # so that Magic extracts the generic res_high_po that the schematic simulates.
 array set dac {
-    seg_w          0.70
-    seg_l          501.2
-    bank_dummies   2
-    bank_pitch     1.18
-    bank_x         81.0
-    bank_y         406.5
-    cell_pitch_x   18.0
-    cell_pitch_y   16.8
-    cell_y0        15.5
-    switch_dx      8.8
-    switch_dy      -1.0
-    line_y0        6.0
-    line_pitch     0.6
-    near_top       151.7
-    far_bottom     661.5
-    track_pitch    0.6
-    strap_x0       -9.0
-    strap_pitch    0.8
-    base_x         81.0
-    base_switch_x  117.6
-    cascode_x      127.3
-    cascode_y      -6.0
+    bits             5
+    unit_segments    4
+    base_strings     4
+    base_segments    3
+    base_fingers     8
+    seg_w            0.70
+    seg_l            501.2
+    bank_dummies     2
+    bank_pitch       1.18
+    cell_pitch_x     18.0
+    cell_pitch_y     16.8
+    cell_y0          15.5
+    switch_dx        8.8
+    switch_dy        -1.0
+    diode_dy         -2.755
+    line_y0          6.0
+    line_pitch       0.6
+    track_pitch      0.6
+    track_clearance  1.2
+    near_gap         2.28
+    far_gap          2.48
+    strap_x0         -9.0
+    strap_pitch      0.8
+    drop_x0          -5.2
+    drop_pitch       0.8
+    base_y           0.0
+    base_switch_x    117.6
+    cascode_x        127.3
+    cascode_y        -6.0
 }
 
-# Source drop offsets inside a unit cell, by row of the pattern from the bottom
-set dac(drop_offsets) {-5.2 -4.4 -3.6 -2.8}
+# Lines of each row channel and of the two base halves, from the devices
+# upwards, and the straps at the left edge. The gate line has a supply line on
+# each side everywhere. The lowest line faces the gate bars of the row below
+# the channel and the highest those of the row above, so both are supplies.
+set dac(lines)          {vss gate vdd tail code0 code1 code2 code3 code4 vdd}
+set dac(base_lines)     {vss gate vdd tail casc bs}
+set dac(top_base_lines) {vss gate vdd bs}
+set dac(straps)         {vss gate vdd tail code0 code1 code2 code3 code4 bs bd}
 
-set dac(lines) {vss vdd tail gate code0 code1 code2 code3 code4}
-set dac(straps) {vss vdd tail gate code0 code1 code2 code3 code4 bs}
+# Tolerance of the centroid check, below the 5 nm grid
+set dac(centroid_tolerance) 0.001
 
 proc dac_strap_x {net} {
     global dac
-    expr {$dac(strap_x0) - $dac(strap_pitch) * [lsearch -exact $dac(straps) $net]}
+    set index [lsearch -exact $dac(straps) $net]
+    if {$index < 0} { error "no strap for $net" }
+    expr {$dac(strap_x0) - $dac(strap_pitch) * $index}
 }
 
-proc dac_line_y {row net} {
+# Supply lines start under the gate strap, so the gate line is shielded up to
+# its via.
+proc dac_line_west {net} {
+    set x [dac_strap_x $net]
+    if {$net in {vss vdd}} { set x [expr {min($x, [dac_strap_x gate] - 0.2)}] }
+    return $x
+}
+
+# A net listed twice in a channel is reached at its lower line.
+proc dac_line_y {row net {index ""}} {
     global dac
+    if {$index eq ""} { set index [lsearch -exact $dac(lines) $net] }
     set y [expr {$dac(cell_y0) + $row * $dac(cell_pitch_y) + $dac(line_y0)}]
-    expr {$y + $dac(line_pitch) * [lsearch -exact $dac(lines) $net]}
+    expr {$y + $dac(line_pitch) * $index}
+}
+
+proc dac_base_line_y {half net} {
+    global dac
+    if {$half eq "top"} {
+        set y $dac(base_top_y)
+        set nets $dac(top_base_lines)
+    } else {
+        set y $dac(base_y)
+        set nets $dac(base_lines)
+    }
+    expr {$y + $dac(line_y0) + $dac(line_pitch) * [lsearch -exact $nets $net]}
 }
 
 proc dac_cell_x {col} {
@@ -200,7 +232,8 @@ proc dac_column_x {index} {
 # Bank column of pair k (0 in the middle), left or right member
 proc dac_pair_column {k side} {
     global dac
-    set active [expr {$side eq "left" ? 67 - $k : 68 + $k}]
+    set middle [expr {$dac(segments) / 2}]
+    set active [expr {$side eq "left" ? $middle - 1 - $k : $middle + $k}]
     expr {$active + $dac(bank_dummies)}
 }
 
@@ -215,6 +248,205 @@ proc dac_far_y {track} {
 }
 
 # ----------------------------------------------------------------------------
+# DAC unit array: placement from the counts and the pattern
+# ----------------------------------------------------------------------------
+proc dac_floorplan {} {
+    global dac
+
+    # units by bit, most significant first
+    set dac(units) {}
+    for {set bit [expr {$dac(bits) - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend dac(units) {*}[lrepeat [expr {1 << $bit}] $bit]
+    }
+    set dac(unit_count) [llength $dac(units)]
+
+    # pattern against the counts
+    set rows [llength $dac(pattern)]
+    set cols [llength [lindex $dac(pattern) 0]]
+    foreach entries $dac(pattern) {
+        if {[llength $entries] != $cols} { error "pattern rows differ in length" }
+        foreach entry $entries {
+            if {$entry ne "D" && !([string is digit -strict $entry] && $entry < $dac(bits))} {
+                error "pattern entry $entry is neither a bit nor D"
+            }
+        }
+    }
+    set entries [concat {*}$dac(pattern)]
+    for {set bit 0} {$bit < $dac(bits)} {incr bit} {
+        set found [llength [lsearch -all -exact $entries $bit]]
+        if {$found != (1 << $bit)} {
+            error "pattern holds $found units of bit $bit, not [expr {1 << $bit}]"
+        }
+    }
+    if {$dac(unit_segments) % 4 || $dac(base_segments) % 2 == 0 || $dac(base_strings) % 2} {
+        error "unit strings need a multiple of 4 segments, base strings an odd count and an even number"
+    }
+
+    set dac(grid_rows) [expr {$rows + 2}]
+    set dac(grid_cols) [expr {$cols + 2}]
+    set dac(centre_x) [expr {($dac(grid_cols) - 1) * $dac(cell_pitch_x) / 2.0}]
+    set dac(centre_y) [expr {$dac(cell_y0) + ($dac(grid_rows) - 1) * $dac(cell_pitch_y) / 2.0}]
+    set dac(bank_x) $dac(centre_x)
+    set dac(base_x) $dac(centre_x)
+    set dac(base_top_y) [expr {2 * $dac(centre_y) - $dac(base_y)}]
+
+    # unit cells: grid row, grid column and pattern row from the bottom
+    set next [dict create]
+    set dac(cell_of) [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        set entries [lindex $dac(pattern) [expr {$rows - 1 - $r}]]
+        for {set c 0} {$c < $cols} {incr c} {
+            set bit [lindex $entries $c]
+            if {$bit eq "D"} continue
+            set u [expr {[lsearch -exact $dac(units) $bit] + [dict get [dict incr next $bit] $bit] - 1}]
+            dict set dac(cell_of) $u [list [expr {$r + 1}] [expr {$c + 1}] $r]
+        }
+    }
+
+    # resistor pairs
+    set dac(pairs) {}
+    for {set bit [expr {$dac(bits) - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend dac(pairs) $bit [expr {(1 << $bit) * $dac(unit_segments) / 2}]
+    }
+    lappend dac(pairs) base [expr {$dac(base_strings) * $dac(base_segments) / 2}]
+    set dac(segments) [expr {2 * [tcl::mathop::+ {*}[dict values $dac(pairs)]]}]
+
+    # Pairs, each mirrored about the middle of the bank, are shared out from
+    # the centre in proportion to each owner's count.
+    set slots {}
+    foreach {owner count} $dac(pairs) {
+        for {set i 0} {$i < $count} {incr i} {
+            lappend slots [list [expr {($i + 0.5) / $count}] $owner]
+        }
+    }
+    set owners [dict create]
+    set k 0
+    foreach slot [lsort -real -index 0 $slots] {
+        dict lappend owners [lindex $slot 1] $k
+        incr k
+    }
+
+    # Each unit takes pairs from both ends of its bit's share, inner with
+    # outer, so a symmetric gradient reaches every unit of a bit alike.
+    set dac(strings) {}
+    foreach bit [lsort -unique -decreasing -integer $dac(units)] {
+        set mine [dict get $owners $bit]
+        set count [llength $mine]
+        set units [expr {1 << $bit}]
+        for {set j 0} {$j < $units} {incr j} {
+            set columns {}
+            for {set i $j} {$i < $count / 2} {incr i $units} {
+                foreach k [list [lindex $mine $i] [lindex $mine [expr {$count - 1 - $i}]]] {
+                    lappend columns [dac_pair_column $k left] [dac_pair_column $k right]
+                }
+            }
+            lappend dac(strings) $columns
+        }
+    }
+
+    # base strings: the pairs in groups of base_segments, one string on each side
+    set base [dict get $owners base]
+    set dac(base_strings_columns) {}
+    for {set first 0} {$first < [llength $base]} {incr first $dac(base_segments)} {
+        set group [lrange $base $first [expr {$first + $dac(base_segments) - 1}]]
+        foreach side {left right} {
+            lappend dac(base_strings_columns) [lmap k $group {dac_pair_column $k $side}]
+        }
+    }
+
+    # Tracks are counted from the bank, near side 0 vss and 1 vdd, far side 0
+    # vss. A string starts on vdd at the near end of its first column, and
+    # its links alternate far and near. A unit string ends at the near end on
+    # its source track; the base strings end at the far end on bs.
+    set dac(near_ends) [dict create]
+    set dac(far_ends) [dict create]
+    set last [expr {$dac(segments) - 1 + 2 * $dac(bank_dummies)}]
+    for {set i 0} {$i < $dac(bank_dummies)} {incr i} {
+        foreach column [list $i [expr {$last - $i}]] {
+            dict set dac(near_ends) $column 0
+            dict set dac(far_ends) $column 0
+        }
+    }
+    set near 2
+    set far 1
+    set dac(source_tracks) {}
+    foreach kind {unit base} strings [list $dac(strings) $dac(base_strings_columns)] {
+        foreach columns $strings {
+            dict set dac(near_ends) [lindex $columns 0] 1
+            for {set i 0} {$i < [llength $columns] - 1} {incr i} {
+                foreach column [lrange $columns $i [expr {$i + 1}]] {
+                    if {$i % 2 == 0} {
+                        dict set dac(far_ends) $column $far
+                    } else {
+                        dict set dac(near_ends) $column $near
+                    }
+                }
+                if {$i % 2 == 0} { incr far } else { incr near }
+            }
+            if {$kind eq "unit"} {
+                dict set dac(near_ends) [lindex $columns end] $near
+                lappend dac(source_tracks) $near
+                incr near
+            }
+        }
+    }
+    set dac(bs_track) $far
+    foreach columns $dac(base_strings_columns) {
+        dict set dac(far_ends) [lindex $columns end] $dac(bs_track)
+    }
+    set dac(near_count) $near
+
+    # bank and its tracks above the upper base half
+    set top_line [dac_base_line_y top [lindex $dac(top_base_lines) end]]
+    set near_bottom [expr {$top_line + $dac(track_clearance)}]
+    set dac(near_top) [expr {$near_bottom + ($dac(near_count) - 1) * $dac(track_pitch)}]
+    set half [expr {($dac(seg_l) - 0.16) / 2.0}]
+    set dac(bank_y) [expr {$dac(near_top) + $dac(near_gap) + 2.0 + $half}]
+    set dac(far_bottom) [expr {$dac(bank_y) + $half + 2.0 + $dac(far_gap)}]
+}
+
+# Stops the drawing when a bit, or the base, has its unit cells or its
+# resistor segments off the centre of the array. The centre lies between cells
+# on an even grid, so a bit of an odd count (bit 0) can only come within half a
+# pitch, divided by its count, of it.
+proc dac_check_centroids {} {
+    global dac
+    set tolerance $dac(centroid_tolerance)
+    set cells [dict create]
+    set columns [dict create]
+    for {set u 0} {$u < $dac(unit_count)} {incr u} {
+        set bit [lindex $dac(units) $u]
+        lassign [dict get $dac(cell_of) $u] row col
+        dict lappend cells $bit [list [dac_cell_x $col] [dac_cell_y $row]]
+        dict lappend columns $bit {*}[lindex $dac(strings) $u]
+    }
+    dict set cells base [list [list $dac(base_x) $dac(base_y)] [list $dac(base_x) $dac(base_top_y)]]
+    dict set columns base [concat {*}$dac(base_strings_columns)]
+
+    dict for {owner points} $cells {
+        set x [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 0}]] / double([llength $points])}]
+        set y [expr {[tcl::mathop::+ {*}[lmap point $points {lindex $point 1}]] / double([llength $points])}]
+        set count [llength $points]
+        set slack_x 0.0
+        set slack_y 0.0
+        if {$count % 2} {
+            if {$dac(grid_cols) % 2 == 0} { set slack_x [expr {$dac(cell_pitch_x) / (2.0 * $count)}] }
+            if {$dac(grid_rows) % 2 == 0} { set slack_y [expr {$dac(cell_pitch_y) / (2.0 * $count)}] }
+        }
+        if {abs($x - $dac(centre_x)) > $slack_x + $tolerance || abs($y - $dac(centre_y)) > $slack_y + $tolerance} {
+            error [format "centroid of %s cells at (%.3f, %.3f), array centre at (%.3f, %.3f)" \
+                $owner $x $y $dac(centre_x) $dac(centre_y)]
+        }
+        set xs [lmap column [dict get $columns $owner] {dac_column_x $column}]
+        set x [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+        if {abs($x - $dac(bank_x)) > $tolerance} {
+            error [format "centroid of %s segments at x %.3f, bank centre at x %.3f" \
+                $owner $x $dac(bank_x)]
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
 # DAC unit array: cells
 # ----------------------------------------------------------------------------
 proc dac_devices {} {
@@ -223,7 +455,8 @@ proc dac_devices {} {
         [list w $dac(seg_w) l $dac(seg_l) nx [expr {$dac(segments) + 2 * $dac(bank_dummies)}]]
     device dac_array_unit_pfet sky130_fd_pr__pfet_01v8_lvt {w 8 l 4 nf 3}
     device dac_array_unit_switch sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1}
-    device dac_array_base_pfet sky130_fd_pr__pfet_01v8_lvt {w 8 l 4 nf 16}
+    device dac_array_code_diode sky130_fd_pr__diode_pw2nd_05v5 {w 0.45 l 0.45}
+    device dac_array_base_pfet sky130_fd_pr__pfet_01v8_lvt [list w 8 l 4 nf $dac(base_fingers)]
     device dac_array_base_switch sky130_fd_pr__nfet_01v8_lvt {w 5 l 0.15 nf 1}
     device dac_array_cascode sky130_fd_pr__pfet_01v8_lvt {w 20 l 0.35 nf 20}
 }
@@ -268,76 +501,36 @@ proc dac_cell_pins {x y} {
         ring [list [expr {$sx - 0.79}] [expr {$sy + 0.8}]]
 }
 
+# One base half at y: source strap dropped to its bs line, gate onto its gate
+# line and the drain strap run west to the bd strap
+proc dac_base_half {half y} {
+    global dac
+    set x $dac(base_x)
+    set cols [columns 4 $dac(base_fingers)]
+    mos_wiring $x $y 8 4 $dac(base_fingers)
+    stub $x [expr {$y + 4.3}] [dac_base_line_y $half gate]
+    drop [expr {$x + 2.145}] [expr {$y + 1.7}] [dac_base_line_y $half bs]
+    hwire metal2 [expr {$y - 1.7}] [dac_strap_x bd] [expr {$x + [lindex $cols 1]}] 0.4
+    cut via2 [dac_strap_x bd] [expr {$y - 1.7}]
+}
+
 # ----------------------------------------------------------------------------
 # DAC unit array: top cell
 # ----------------------------------------------------------------------------
 proc draw_dac_array {} {
     global dac
+    dac_floorplan
+    dac_check_centroids
     dac_devices
     dac_unit_cell dac_array_unit 0
     dac_unit_cell dac_array_unit_dummy 1
 
-    # units by bit and their cells
-    set units {}
-    foreach bit {4 3 2 1 0} {
-        for {set j 0} {$j < (1 << $bit)} {incr j} { lappend units $bit }
-    }
-    set next [dict create 4 0 3 0 2 0 1 0 0 0]
-    set rows [llength $dac(pattern)]
-    set cell_of {}
-    for {set r 0} {$r < $rows} {incr r} {
-        set entries [lindex $dac(pattern) [expr {$rows - 1 - $r}]]
-        for {set c 0} {$c < [llength $entries]} {incr c} {
-            set bit [lindex $entries $c]
-            if {$bit eq "D"} continue
-            set j [dict get $next $bit]
-            dict incr next $bit
-            set u [expr {[lsearch -exact $units $bit] + $j}]
-            dict set cell_of $u [list [expr {$r + 1}] [expr {$c + 1}] $r]
-        }
-    }
-
-    # resistor pairs
-    set slots {}
-    foreach {owner count} $dac(pairs) {
-        for {set i 0} {$i < $count} {incr i} {
-            lappend slots [list [expr {($i + 0.5) / $count}] $owner]
-        }
-    }
-    set owners [dict create]
-    set k 0
-    foreach slot [lsort -real -index 0 $slots] {
-        dict lappend owners [lindex $slot 1] $k
-        incr k
-    }
-    # Each unit takes an inner and an outer pair of its bit, so a symmetric
-    # gradient reaches every unit of a bit alike.
-    set strings {}
-    foreach bit {4 3 2 1 0} {
-        set mine [dict get $owners $bit]
-        set n [llength $mine]
-        for {set j 0} {$j < $n / 2} {incr j} {
-            set inner [lindex $mine $j]
-            set outer [lindex $mine [expr {$n - 1 - $j}]]
-            lappend strings [list \
-                [dac_pair_column $inner left] [dac_pair_column $inner right] \
-                [dac_pair_column $outer left] [dac_pair_column $outer right]]
-        }
-    }
-    set base [dict get $owners base]
-    set base_strings {}
-    foreach group [list [lrange $base 0 2] [lrange $base 3 5]] {
-        foreach side {left right} {
-            lappend base_strings [lmap k $group {dac_pair_column $k $side}]
-        }
-    }
-
     # device placement
     place dac_array_bank $dac(bank_x) $dac(bank_y)
-    set grid_rows [expr {$rows + 2}]
-    set grid_cols [expr {[llength [lindex $dac(pattern) 0]] + 2}]
+    set grid_rows $dac(grid_rows)
+    set grid_cols $dac(grid_cols)
     set active {}
-    dict for {u where} $cell_of { dict set active [lrange $where 0 1] $u }
+    dict for {u where} $dac(cell_of) { dict set active [lrange $where 0 1] $u }
     for {set row 0} {$row < $grid_rows} {incr row} {
         for {set col 0} {$col < $grid_cols} {incr col} {
             set cell dac_array_unit_dummy
@@ -345,8 +538,9 @@ proc draw_dac_array {} {
             place $cell [dac_cell_x $col] [dac_cell_y $row]
         }
     }
-    place dac_array_base_pfet $dac(base_x) 0
-    place dac_array_base_switch $dac(base_switch_x) 0
+    place dac_array_base_pfet $dac(base_x) $dac(base_y)
+    place dac_array_base_pfet $dac(base_x) $dac(base_top_y)
+    place dac_array_base_switch $dac(base_switch_x) $dac(base_y)
     place dac_array_cascode $dac(cascode_x) $dac(cascode_y)
 
     # channel lines above each row
@@ -354,9 +548,11 @@ proc draw_dac_array {} {
     for {set row 0} {$row < $grid_rows} {incr row} {
         set nets $dac(lines)
         if {$row == 0 || $row == $grid_rows - 1} { set nets {vss vdd} }
-        foreach net $nets {
-            set y [dac_line_y $row $net]
-            hwire metal2 $y [dac_strap_x $net] $right
+        for {set index 0} {$index < [llength $dac(lines)]} {incr index} {
+            set net [lindex $dac(lines) $index]
+            if {$net ni $nets} continue
+            set y [dac_line_y $row $net $index]
+            hwire metal2 $y [dac_line_west $net] $right
             cut via2 [dac_strap_x $net] $y
         }
     }
@@ -368,7 +564,7 @@ proc draw_dac_array {} {
             set y [dac_cell_y $row]
             if {[dict exists $active [list $row $col]]} {
                 set u [dict get $active [list $row $col]]
-                set targets [list gate gate code code[lindex $units $u] tail tail ring vss]
+                set targets [list gate gate code code[lindex $dac(units) $u] tail tail ring vss]
             } else {
                 set targets {gate vdd code vss tail vss ring vss}
             }
@@ -379,70 +575,39 @@ proc draw_dac_array {} {
         }
     }
 
-    # bank column ends, dummies on vss
+    # Code-line diodes, one below each unit switch and joined to its lower
+    # gate contact. A code line runs across the array in metal2 to as few as
+    # one 0.15 um2 gate in a row, twice the kit's antenna ratio.
+    for {set u 0} {$u < $dac(unit_count)} {incr u} {
+        lassign [dict get $dac(cell_of) $u] row col
+        set x [expr {[dac_cell_x $col] + $dac(switch_dx)}]
+        set y [expr {[dac_cell_y $row] + $dac(switch_dy)}]
+        place dac_array_code_diode $x [expr {$y + $dac(diode_dy)}]
+        vwire metal1 $x [expr {$y + $dac(diode_dy)}] [expr {$y - 0.96}] 0.29
+    }
+
+    # bank column ends
     set half [expr {($dac(seg_l) - 0.16) / 2.0}]
     set south [expr {$dac(bank_y) - $half - 2.0}]
     set north [expr {$dac(bank_y) + $half + 2.0}]
-    set last [expr {$dac(segments) - 1 + 2 * $dac(bank_dummies)}]
-    set near_ends {}
-    set far_ends {}
-    for {set i 0} {$i < $dac(bank_dummies)} {incr i} {
-        foreach column [list $i [expr {$last - $i}]] {
-            dict set near_ends $column 0
-            dict set far_ends $column 0
-        }
-    }
-
-    # Tracks are counted from the bank. Near side: 0 vss, 1 vdd, then for unit
-    # u the B-C link (2 + 2u) and the source (3 + 2u), then the base links.
-    # Far side: 0 vss, the A-B and C-D links of each unit, the base links, bs.
-
-    # unit string: vdd, A, B, C, D, source
-    set u 0
-    foreach columns $strings {
-        lassign $columns a b c d
-        dict set near_ends $a 1
-        dict set far_ends $a [expr {1 + 2 * $u}]
-        dict set far_ends $b [expr {1 + 2 * $u}]
-        dict set near_ends $b [expr {2 + 2 * $u}]
-        dict set near_ends $c [expr {2 + 2 * $u}]
-        dict set far_ends $c [expr {2 + 2 * $u}]
-        dict set far_ends $d [expr {2 + 2 * $u}]
-        dict set near_ends $d [expr {3 + 2 * $u}]
-        incr u
-    }
-
-    # base string: vdd, A, B, C, base source
-    set s 0
-    foreach columns $base_strings {
-        lassign $columns a b c
-        dict set near_ends $a 1
-        dict set far_ends $a [expr {63 + $s}]
-        dict set far_ends $b [expr {63 + $s}]
-        dict set near_ends $b [expr {64 + $s}]
-        dict set near_ends $c [expr {64 + $s}]
-        dict set far_ends $c 67
-        incr s
-    }
-
     set near_span {}
-    dict for {column track} $near_ends {
+    dict for {column track} $dac(near_ends) {
         set x [dac_column_x $column]
         stub $x $south [dac_near_y $track]
         dict lappend near_span $track $x
     }
     set far_span {}
-    dict for {column track} $far_ends {
+    dict for {column track} $dac(far_ends) {
         set x [dac_column_x $column]
         stub $x $north [dac_far_y $track]
         dict lappend far_span $track $x
     }
 
     # unit sources, from the near tracks down into the cells
-    for {set u 0} {$u < 31} {incr u} {
-        lassign [dict get $cell_of $u] row col pattern_row
-        set x [expr {[dac_cell_x $col] + [lindex $dac(drop_offsets) $pattern_row]}]
-        set track [expr {3 + 2 * $u}]
+    for {set u 0} {$u < $dac(unit_count)} {incr u} {
+        lassign [dict get $dac(cell_of) $u] row col pattern_row
+        set x [expr {[dac_cell_x $col] + $dac(drop_x0) + $dac(drop_pitch) * $pattern_row}]
+        set track [lindex $dac(source_tracks) $u]
         dict lappend near_span $track $x
         drop $x [dac_near_y $track] [expr {[dac_cell_y $row] + 1.7}]
     }
@@ -451,11 +616,11 @@ proc draw_dac_array {} {
     dict lappend near_span 0 [dac_strap_x vss]
     dict lappend near_span 1 [dac_strap_x vdd]
     dict lappend far_span 0 [dac_strap_x vss]
-    dict lappend far_span 67 [dac_strap_x bs]
+    dict lappend far_span $dac(bs_track) [dac_strap_x bs]
     cut via2 [dac_strap_x vss] [dac_near_y 0]
     cut via2 [dac_strap_x vdd] [dac_near_y 1]
     cut via2 [dac_strap_x vss] [dac_far_y 0]
-    cut via2 [dac_strap_x bs] [dac_far_y 67]
+    cut via2 [dac_strap_x bs] [dac_far_y $dac(bs_track)]
 
     dict for {track xs} $near_span {
         hwire metal2 [dac_near_y $track] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
@@ -474,44 +639,57 @@ proc draw_dac_array {} {
         cut via2 [dac_strap_x vss] $y
     }
 
-    # base source, its switch and the cascode
-    set base_lines {vss 6.0 vdd 6.6 tail 7.2 gate 7.8 casc 8.4 bs 9.0}
-    foreach net {vss vdd tail gate bs} {
-        set y [dict get $base_lines $net]
-        hwire metal2 $y [dac_strap_x $net] [expr {$dac(cascode_x) + 1.0}]
-        cut via2 [dac_strap_x $net] $y
+    # Base halves below and above the array, mirrored about its centre row.
+    # The gate lines end at their stubs; the others run on to the switch and
+    # the cascode below, or to the bs drop above.
+    set lower_east [expr {$dac(cascode_x) + 1.0}]
+    set upper_east [expr {$dac(base_x) + 2.5}]
+    set gate_east [expr {$dac(base_x) + 0.5}]
+    foreach half {bottom top} nets [list $dac(base_lines) $dac(top_base_lines)] \
+        east [list $lower_east $upper_east] y [list $dac(base_y) $dac(base_top_y)] {
+        foreach net $nets {
+            if {$net eq "casc"} continue
+            set line_y [dac_base_line_y $half $net]
+            set line_east [expr {$net eq "gate" ? $gate_east : $east}]
+            hwire metal2 $line_y [dac_line_west $net] $line_east
+            cut via2 [dac_strap_x $net] $line_y
+        }
+        dac_base_half $half $y
     }
-    hwire metal2 [dict get $base_lines casc] [expr {$dac(cascode_x) - 1.0}] [expr {$dac(cascode_x) + 1.0}]
+    set casc_y [dac_base_line_y bottom casc]
+    hwire metal2 $casc_y [expr {$dac(cascode_x) - 1.0}] [expr {$dac(cascode_x) + 1.0}]
 
-    mos_wiring $dac(base_x) 0 8 4 16
-    stub $dac(base_x) 4.3 [dict get $base_lines gate]
-    drop [expr {$dac(base_x) + 2.145}] 1.7 [dict get $base_lines bs]
-
-    # base drain strap over to the switch drain; the switch gate is on vdd
+    # lower base drain over to the switch drain; the switch gate is on vdd
+    set base_cols [columns 4 $dac(base_fingers)]
     set switch_drain [expr {$dac(base_switch_x) - 0.22}]
     set switch_source [expr {$dac(base_switch_x) + 0.22}]
-    hwire metal2 -1.7 [expr {$dac(base_x) + [lindex [columns 4 16] end-1]}] $switch_drain 0.4
-    cut via1 $switch_drain -1.7
-    stub $dac(base_switch_x) 2.775 [dict get $base_lines vdd]
-    switch_bottom_contact $dac(base_switch_x) -2.5
-    rect metal1 [expr {$switch_source - 0.115}] -2.5 [expr {$switch_source + 0.78}] -2.27
-    stub [expr {$switch_source + 0.665}] -2.385 [dict get $base_lines tail]
-    cut mcon [expr {$dac(base_switch_x) - 0.79}] 1.0
-    stub [expr {$dac(base_switch_x) - 0.79}] 1.0 [dict get $base_lines vss]
+    set drain_y [expr {$dac(base_y) - 1.7}]
+    hwire metal2 $drain_y [expr {$dac(base_x) + [lindex $base_cols end-1]}] $switch_drain 0.4
+    cut via1 $switch_drain $drain_y
+    stub $dac(base_switch_x) [expr {$dac(base_y) + 2.775}] [dac_base_line_y bottom vdd]
+    switch_bottom_contact $dac(base_switch_x) [expr {$dac(base_y) - 2.5}]
+    rect metal1 [expr {$switch_source - 0.115}] [expr {$dac(base_y) - 2.5}] \
+        [expr {$switch_source + 0.78}] [expr {$dac(base_y) - 2.27}]
+    stub [expr {$switch_source + 0.665}] [expr {$dac(base_y) - 2.385}] [dac_base_line_y bottom tail]
+    cut mcon [expr {$dac(base_switch_x) - 0.79}] [expr {$dac(base_y) + 1.0}]
+    stub [expr {$dac(base_switch_x) - 0.79}] [expr {$dac(base_y) + 1.0}] [dac_base_line_y bottom vss]
 
     mos_wiring $dac(cascode_x) $dac(cascode_y) 20 0.35 20 3.0
-    stub $dac(cascode_x) [expr {$dac(cascode_y) + 10.3}] [dict get $base_lines casc]
-    drop [expr {$dac(cascode_x) + 0.32}] [expr {$dac(cascode_y) + 3.0}] [dict get $base_lines tail]
+    stub $dac(cascode_x) [expr {$dac(cascode_y) + 10.3}] $casc_y
+    drop [expr {$dac(cascode_x) + 0.32}] [expr {$dac(cascode_y) + 3.0}] [dac_base_line_y bottom tail]
 
-    # straps at the left edge
+    # Straps at the left edge. The supply straps reach below every base line,
+    # so the gate strap has one on each side over its whole length.
     set top_row [expr {$grid_rows - 1}]
+    set lowest [tcl::mathfunc::min {*}[lmap net $dac(base_lines) {dac_base_line_y bottom $net}]]
     set spans [dict create \
-        vss   [list [dict get $base_lines vss] [dac_far_y 0]] \
-        vdd   [list [dict get $base_lines vdd] [dac_near_y 1]] \
-        tail  [list [dict get $base_lines tail] [dac_line_y [expr {$top_row - 1}] tail]] \
-        gate  [list [dict get $base_lines gate] [dac_line_y [expr {$top_row - 1}] gate]] \
-        bs    [list [dict get $base_lines bs] [dac_far_y 67]]]
-    foreach bit {0 1 2 3 4} {
+        vss   [list $lowest [dac_far_y 0]] \
+        vdd   [list $lowest [dac_near_y 1]] \
+        gate  [list [dac_base_line_y bottom gate] [dac_base_line_y top gate]] \
+        tail  [list [dac_base_line_y bottom tail] [dac_line_y [expr {$top_row - 1}] tail]] \
+        bs    [list [dac_base_line_y bottom bs] [dac_far_y $dac(bs_track)]] \
+        bd    [list [expr {$dac(base_y) - 1.7}] [expr {$dac(base_top_y) - 1.7}]]]
+    for {set bit 0} {$bit < $dac(bits)} {incr bit} {
         dict set spans code$bit [list [dac_line_y 1 code$bit] [dac_line_y [expr {$top_row - 1}] code$bit]]
     }
     dict for {net span} $spans {
@@ -525,9 +703,9 @@ proc draw_dac_array {} {
         pin $net metal3 [dac_strap_x $net] [lindex [dict get $spans $net] 0] $number
         incr number
     }
-    pin casc metal2 $dac(cascode_x) [dict get $base_lines casc] $number
+    pin casc metal2 $dac(cascode_x) $casc_y $number
     incr number
-    foreach bit {4 3 2 1 0} {
+    for {set bit [expr {$dac(bits) - 1}]} {$bit >= 0} {incr bit -1} {
         pin code$bit metal3 [dac_strap_x code$bit] [lindex [dict get $spans code$bit] 0] $number
         incr number
     }

@@ -194,3 +194,22 @@ T {Cascode in weak inversion at L=0.35.
 Its low Vsg leaves each unit 0.22 V
 of Vds at ss with casc at the
 reference diode level.} 2480 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/diode.sym} -100 120 0 0 {name=DU4[15:0] model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} -100 90 0 1 {name=l122 lab=code4}
+C {lab_pin.sym} -100 150 0 1 {name=l123 lab=vss}
+C {sky130_fd_pr/diode.sym} 300 120 0 0 {name=DU3[7:0] model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 300 90 0 1 {name=l124 lab=code3}
+C {lab_pin.sym} 300 150 0 1 {name=l125 lab=vss}
+C {sky130_fd_pr/diode.sym} 700 120 0 0 {name=DU2[3:0] model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 700 90 0 1 {name=l126 lab=code2}
+C {lab_pin.sym} 700 150 0 1 {name=l127 lab=vss}
+C {sky130_fd_pr/diode.sym} 1100 120 0 0 {name=DU1[1:0] model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 1100 90 0 1 {name=l128 lab=code1}
+C {lab_pin.sym} 1100 150 0 1 {name=l129 lab=vss}
+C {sky130_fd_pr/diode.sym} 1500 120 0 0 {name=DU0 model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 1500 90 0 1 {name=l130 lab=code0}
+C {lab_pin.sym} 1500 150 0 1 {name=l131 lab=vss}
+T {Antenna diodes, 0.45 x 0.45 um,
+the smallest the rule allows: each
+code line runs across the array to
+one or two 0.15 um2 switch gates.} -520 180 0 0 0.25 0.25 {}
