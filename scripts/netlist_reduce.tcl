@@ -33,7 +33,8 @@ proc netlist_reduce::value {text} {
 # ----------------------------------------------------------------------------
 # A transistor's drain and source, and a resistor's two ends, are put in
 # order, so a finger drawn mirrored merges with its neighbour. The areas and
-# perimeters of drain and source swap with them.
+# perimeters of drain and source swap with them. A diode keeps its
+# polarity.
 proc netlist_reduce::device {fields} {
     set params [dict create]
     set nodes {}
@@ -61,7 +62,8 @@ proc netlist_reduce::device {fields} {
     set first [lindex $nodes 0]
     set other [expr {[llength $nodes] == 4 ? 2 : 1}]
     set second [lindex $nodes $other]
-    if {[string compare $first $second] > 0} {
+    set symmetric [expr {[llength $nodes] == 4 || [string match -nocase *res_* $model]}]
+    if {$symmetric && [string compare $first $second] > 0} {
         lset nodes 0 $second
         lset nodes $other $first
         foreach {one two} {ad as pd ps} {

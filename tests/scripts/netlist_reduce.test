@@ -36,6 +36,10 @@ test resistors_merge {two resistors across the same nets become m=2} -body {
     lindex [device_lines [reduced fingers.spice]] 2
 } -result {X4 a b vss sky130_fd_pr__res_high_po l=501.2 w=0.7 m=2}
 
+test diodes_keep_polarity {diodes merge but keep anode and cathode in place} -body {
+    device_lines [reduced diodes.spice]
+} -result {{X0 vss code4 sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 m=2} {X2 vss line sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8}}
+
 test capacitors_threshold {0.5 fF is dropped, 2 and 1.5 fF are kept} -body {
     set result [reduced fingers.spice]
     list [lsearch -all -inline -regexp [lindex $result 0] {^C}] \
