@@ -2,31 +2,73 @@ Cacmar calibration: DAC, sensor, comparator and logic on the loaded sense node
 * ----------------------------------------------------------------------------
 * calibration.sp : sensor voltage after the search
 * ----------------------------------------------------------------------------
-* The whole channel is simulated, so sense carries C1, the input stage and the
-* OTA as in use. The sensor voltage is read after done, because the gate
-* slewing back in fast mode draws current through C1 and lifts sense by about
-* 13 mV until then.
+* The search runs with the DAC, the comparator and its logic, and sense
+* carries C1 with the input stage and the OTA on its far plate, as in use.
+* The second stage, which nothing here reaches, is left out. The sensor
+* voltage is read just after done, because the gate slewing back in fast
+* mode draws current through C1 and lifts sense until then.
 
-.include $ROOT/benches/system_bench.sp
+.include $ROOT/spice/cacmar.sp
+.include $ROOT/spice/search_logic.sp
+.param rsensor = 20k
+.option method = gear
+* KLU: Sparse 1.3 factors the extracted core four times slower
+.options klu
+
+* ----------------------------------------------------------------------------
+* Supplies and bench sources
+* ----------------------------------------------------------------------------
+vdd    vdd 0 {vdd}
+iref   iref 0 1u
+vtgt   vtarget_src 0 0.25
+rtgt   vtarget_src vtarget 10k
+
+* 1 MHz clock, 5 ns edges, rising edges at 0.5 us + n us
+vclk   clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk   clk_src clk 1k
+vrst   rst_src 0 pulse(0 {vdd} 1u 5n 5n 1 2)
+rrst   rst_src rst_n 1k
+
+* sensor with a 1 mV, 10 kHz tone in series from t = 0
+rsen   sense tone {rsensor}
+csen   sense 0 2p
+vtone  tone 0 sin(0 1m 10k)
+
+* ----------------------------------------------------------------------------
+* DAC, comparator and logic; C1 into the input stage and the OTA
+* ----------------------------------------------------------------------------
+xdac   vdd 0 iref done hold code4 code3 code2 code1 code0 sense bias_dac
+xc1    gate sense sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=40 m=40
+cbot   sense 0 1.2p
+xbias  vdd 0 irep iota iss vcasn bias_core
+xin    vdd 0 gate vcasn vop input_stage
+xota   vdd 0 vop gate von fast done irep iota feedback_ota
+cvop   vop 0 100f
+xcmp   vdd 0 sense vtarget clk cmp_enable decision comparator
+xlogic vdd 0 clk rst_n decision overload code4 code3 code2 code1 code0
++ fast cmp_enable done hold search_logic
+roverload overload 0 1meg  $ TEMPORARY until the detector is wired
 
 .control
-save v(vdd) v(sense) v(tone) v(xsys.code4) v(xsys.code3) v(xsys.code2) v(xsys.code1)
-+ v(xsys.code0)
-tran 20n 100u 0 200n
+save v(vdd) v(sense) v(tone) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
+tran 20n 84u 0 200n
 
 let half = v(vdd)[0] / 2
-meas tran c4 find v(xsys.code4) at = 99.9u
-meas tran c3 find v(xsys.code3) at = 99.9u
-meas tran c2 find v(xsys.code2) at = 99.9u
-meas tran c1 find v(xsys.code1) at = 99.9u
-meas tran c0 find v(xsys.code0) at = 99.9u
+meas tran t_done when v(done) = half rise = 1
+meas tran c4 find v(code4) at = 83.9u
+meas tran c3 find v(code3) at = 83.9u
+meas tran c2 find v(code2) at = 83.9u
+meas tran c1 find v(code1) at = 83.9u
+meas tran c0 find v(code0) at = 83.9u
 let code = 16 * (c4 gt half) + 8 * (c3 gt half) + 4 * (c2 gt half) + 2 * (c1 gt half) + (c0 gt half)
 echo "code = $&code"
 
-* across the sensor element, without the tone in series
+* across the sensor element, without the tone in series, after done
 let element = v(sense) - v(tone)
-meas tran sense_mean avg element from = 90u to = 99.9u
+meas tran sense_mean avg element from = 82u to = 83.9u
 let vsensor = sense_mean * 1000
-echo "vsensor = $&vsensor"
+if t_done < 82u
+  echo "vsensor = $&vsensor"
+end
 .endc
 .end

@@ -12,6 +12,10 @@ Comparator trip point, kickback, decision time and disabled current
 .param vinp_hi  = 0.25
 .param t_off    = 1
 
+* The offset samples need the trip point alone.
+.param trip_only = 0
+.csparam trip_only = {trip_only}
+
 vsupply   vdd      0  {vdd}
 vground   vss      0  0
 
@@ -46,7 +50,11 @@ set zeros = 0
 
 * Trip point by bisection, with the real sources and then stiff ones. The
 * third decision is read, so that the residue of earlier kicks is included.
-foreach rs 10e3 1e-3
+set sources = ( 10e3 1e-3 )
+if trip_only > 0
+  set sources = ( 10e3 )
+end
+foreach rs $sources
   alterparam rsource = $rs
   set lo = -0.03
   set hi = 0.03
@@ -78,6 +86,12 @@ foreach rs 10e3 1e-3
   else
     set trip_stiff = "$&trip"
   end
+end
+
+if trip_only > 0
+  let trip_mv = $trip_real * 1000
+  echo "trip_mv = $&trip_mv"
+  quit
 end
 
 * Decision time at 1 mV overdrive about the real trip point

@@ -61,8 +61,8 @@ set num_threads=1
 * The body of res_high_po is offset from the drawn size by a constant, so one
 * correction by the difference of the bodies makes the drawn sizes equal.
 op
-let w_copy = 1 + 1e6*(@r.xchan.xcore.xbias.xr1.rbody[w] - @r.xrcopy.rbody[w])
-let l_copy = 100 + 1e6*(@r.xchan.xcore.xbias.xr1.rbody[l] - @r.xrcopy.rbody[l])
+let w_copy = 1 + 1e6*(@r.xchan.xcore.xblocks.xbias.xr1.rbody[w] - @r.xrcopy.rbody[w])
+let l_copy = 100 + 1e6*(@r.xchan.xcore.xblocks.xbias.xr1.rbody[l] - @r.xrcopy.rbody[l])
 alterparam wcopy = $&w_copy
 alterparam lcopy = $&l_copy
 reset
@@ -70,11 +70,11 @@ reset
 * ----------------------------------------------------------------------------
 * 10 us ramp, read 50 us after its end
 * ----------------------------------------------------------------------------
-save v(xchan.xcore.xbias.nr) v(rcopy) v(xchan.xcore.vcasn) i(vsupply)
+save v(xchan.xcore.xblocks.xbias.nr) v(rcopy) v(xchan.xcore.xblocks.vcasn) i(vsupply)
 tran 0.1u 60u
 
-let w_error = abs(@r.xchan.xcore.xbias.xr1.rbody[w] - @r.xrcopy.rbody[w])
-let l_error = abs(@r.xchan.xcore.xbias.xr1.rbody[l] - @r.xrcopy.rbody[l])
+let w_error = abs(@r.xchan.xcore.xblocks.xbias.xr1.rbody[w] - @r.xrcopy.rbody[w])
+let l_error = abs(@r.xchan.xcore.xblocks.xbias.xr1.rbody[l] - @r.xrcopy.rbody[l])
 let matched = (w_error lt 1e-9) & (l_error lt 1e-9)
 set copy_matched = "$&matched"
 
@@ -82,9 +82,9 @@ let v_nr = -1
 let v_copy = -1
 let v_cas = -1
 let i_supply = 1
-meas tran v_nr find v(xchan.xcore.xbias.nr) at=60u
+meas tran v_nr find v(xchan.xcore.xblocks.xbias.nr) at=60u
 meas tran v_copy find v(rcopy) at=60u
-meas tran v_cas find v(xchan.xcore.vcasn) at=60u
+meas tran v_cas find v(xchan.xcore.xblocks.vcasn) at=60u
 meas tran i_supply find i(vsupply) at=60u
 
 if matched & v_nr > 0 & v_copy > 0
@@ -92,7 +92,7 @@ if matched & v_nr > 0 & v_copy > 0
   echo "bias_current = $&bias_current"
   let half = v_nr / 2
   let t_half = -1
-  meas tran t_half when v(xchan.xcore.xbias.nr)=$&half cross=1
+  meas tran t_half when v(xchan.xcore.xblocks.xbias.nr)=$&half cross=1
   if t_half > 0
     let t_start_us = 1e6 * t_half
     echo "t_start_us = $&t_start_us"
@@ -113,14 +113,14 @@ destroy all
 * ----------------------------------------------------------------------------
 alterparam tramp = 1m
 reset
-save v(xchan.xcore.xbias.nr) v(rcopy) v(vdd)
+save v(xchan.xcore.xblocks.xbias.nr) v(rcopy) v(vdd)
 tran 1u 1.05m
 
 let matched = $copy_matched
 let v_nr_slow = -1
 let v_copy_slow = -1
 let v_mid = -1
-meas tran v_nr_slow find v(xchan.xcore.xbias.nr) at=1.05m
+meas tran v_nr_slow find v(xchan.xcore.xblocks.xbias.nr) at=1.05m
 meas tran v_copy_slow find v(rcopy) at=1.05m
 meas tran v_mid find v(vdd) at=0.5m
 
@@ -132,7 +132,7 @@ if matched & v_nr_slow > 0 & v_copy_slow > 0 & v_mid > 0
   echo "vdd_mid_ramp = $&vdd_mid_ramp"
   let half = v_nr_slow / 2
   let t_half = -1
-  meas tran t_half when v(xchan.xcore.xbias.nr)=$&half cross=1
+  meas tran t_half when v(xchan.xcore.xblocks.xbias.nr)=$&half cross=1
   if t_half > 0
     let t_start_slow_us = 1e6 * t_half
     echo "t_start_slow_us = $&t_start_slow_us"
