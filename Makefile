@@ -190,7 +190,7 @@ results:
 # ----------------------------------------------------------------------------
 # Continuous integration
 # ----------------------------------------------------------------------------
-test: unit build signoff
+test: unit build antenna antenna-fault signoff
 
 unit:
 	tclsh tests/run_all.tcl

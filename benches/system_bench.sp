@@ -22,10 +22,12 @@ rclk   clk_src clk 1k
 vrst   rst_src 0 pulse(0 {vdd} 1u 5n 5n 1 2)
 rrst   rst_src rst_n 1k
 
-* sensor with a 1 mV, 10 kHz tone in series from t = 0
+* sensor with a 1 mV, 10 kHz tone in series from t = 0, and a step source
+* for shocks, at 0 V unless a bench moves it
 rsen   sense tone {rsensor}
 csen   sense 0 2p
-vtone  tone 0 sin(0 1m 10k)
+vtone  tone shock sin(0 1m 10k)
+vshock shock 0 pwl(0 0 1 0)
 
 xsys   vdd 0 sense outp outn iref vtarget clk rst_n cacmar_system
 cloadp outp 0 1p

@@ -7,8 +7,8 @@ current_design search
 set period    1000.0
 set io_max    [expr {0.2 * $period}]
 set io_min    0.5
-set inputs    [get_ports {rst_n decision}]
-set outputs   [get_ports {code[*] fast cmp_enable done}]
+set inputs    [get_ports {rst_n decision overload}]
+set outputs   [get_ports {code[*] fast cmp_enable done hold}]
 
 create_clock -name clk -period $period [get_ports clk]
 
