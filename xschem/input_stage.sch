@@ -15,7 +15,7 @@ C {opin.sym} -320 -360 0 0 {name=p5 lab=vop}
 C {sky130_fd_pr/res_high_po.sym} 100 -480 0 0 {name=RL[3:0] W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -510 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 100 -450 0 1 {name=l2 lab=vop}
-C {lab_pin.sym} 80 -480 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 80 -480 0 0 {name=l3 lab=vdd}
 T {4 x 120k in parallel, 30k:
 same 120k segment as the replica,
 so the load drop tracks it. 1.42 um,
@@ -36,3 +36,7 @@ C {lab_pin.sym} 100 -120 0 1 {name=l11 lab=vss}
 T {4000/0.5 at 20 uA: weak inversion, gm/ID
 near 25. Current and area from a .noise
 sweep at ff against Cin with 60 pF of C1} 160 -150 0 0 0.3 0.3 {}
+T {Body on vdd, over an n-well, as
+in the replica of the feedback OTA:
+the load capacitance then moves vop
+with vdd, and von moves with it.} -400 -280 0 0 0.3 0.3 {}
