@@ -134,6 +134,9 @@ set dac(pattern) {
 # strings of base_segments in parallel, drawn as two halves of base_fingers.
 # Geometry in um. The segment is 0.70 um wide, just off the kit's 0.69 um bin,
 # so that Magic extracts the generic res_high_po that the schematic simulates.
+# The bank stands in an n-well on vdd, so the poly's capacitance to its body
+# follows the string nodes; ring_gap is the generator's segment-to-ring
+# spacing with its n-tap ring.
 array set dac {
     bits             5
     unit_segments    4
@@ -142,6 +145,7 @@ array set dac {
     base_fingers     8
     seg_w            0.70
     seg_l            501.2
+    ring_gap         0.615
     bank_dummies     2
     bank_pitch       1.18
     cell_pitch_x     18.0
@@ -354,10 +358,11 @@ proc dac_floorplan {} {
         }
     }
 
-    # Tracks are counted from the bank, near side 0 vss and 1 vdd, far side 0
-    # vss. A string starts on vdd at the near end of its first column, and
-    # its links alternate far and near. A unit string ends at the near end on
-    # its source track; the base strings end at the far end on bs.
+    # Tracks are counted from the bank, and track 0 on each side is vdd, the
+    # body of every segment, which the dummies have at both ends. A string
+    # starts on vdd at the near end of its first column, and its links
+    # alternate far and near. A unit string ends at the near end on its source
+    # track; the base strings end at the far end on bs.
     set dac(near_ends) [dict create]
     set dac(far_ends) [dict create]
     set last [expr {$dac(segments) - 1 + 2 * $dac(bank_dummies)}]
@@ -367,12 +372,12 @@ proc dac_floorplan {} {
             dict set dac(far_ends) $column 0
         }
     }
-    set near 2
+    set near 1
     set far 1
     set dac(source_tracks) {}
     foreach kind {unit base} strings [list $dac(strings) $dac(base_strings_columns)] {
         foreach columns $strings {
-            dict set dac(near_ends) [lindex $columns 0] 1
+            dict set dac(near_ends) [lindex $columns 0] 0
             for {set i 0} {$i < [llength $columns] - 1} {incr i} {
                 foreach column [lrange $columns $i [expr {$i + 1}]] {
                     if {$i % 2 == 0} {
@@ -452,7 +457,7 @@ proc dac_check_centroids {} {
 proc dac_devices {} {
     global dac
     device dac_array_bank sky130_fd_pr__res_high_po_0p69 \
-        [list w $dac(seg_w) l $dac(seg_l) nx [expr {$dac(segments) + 2 * $dac(bank_dummies)}]]
+        [list w $dac(seg_w) l $dac(seg_l) nx [expr {$dac(segments) + 2 * $dac(bank_dummies)}] n_guard 1]
     device dac_array_unit_pfet sky130_fd_pr__pfet_01v8_lvt {w 8 l 4 nf 3}
     device dac_array_unit_switch sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1}
     device dac_array_code_diode sky130_fd_pr__diode_pw2nd_05v5 {w 0.45 l 0.45}
@@ -613,13 +618,11 @@ proc draw_dac_array {} {
     }
 
     # supply ends of the tracks
-    dict lappend near_span 0 [dac_strap_x vss]
-    dict lappend near_span 1 [dac_strap_x vdd]
-    dict lappend far_span 0 [dac_strap_x vss]
+    dict lappend near_span 0 [dac_strap_x vdd]
+    dict lappend far_span 0 [dac_strap_x vdd]
     dict lappend far_span $dac(bs_track) [dac_strap_x bs]
-    cut via2 [dac_strap_x vss] [dac_near_y 0]
-    cut via2 [dac_strap_x vdd] [dac_near_y 1]
-    cut via2 [dac_strap_x vss] [dac_far_y 0]
+    cut via2 [dac_strap_x vdd] [dac_near_y 0]
+    cut via2 [dac_strap_x vdd] [dac_far_y 0]
     cut via2 [dac_strap_x bs] [dac_far_y $dac(bs_track)]
 
     dict for {track xs} $near_span {
@@ -629,14 +632,14 @@ proc draw_dac_array {} {
         hwire metal2 [dac_far_y $track] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
 
-    # bank guard ring to vss near both ends
-    set ring_x [expr {[dac_column_x 0] - 0.915}]
+    # bank well ring to vdd near both ends
+    set ring_x [expr {[dac_column_x 0] - $dac(seg_w) / 2.0 - $dac(ring_gap) - 0.085}]
     foreach y [list [expr {$dac(bank_y) - $half}] [expr {$dac(bank_y) + $half}]] {
         cut mcon $ring_x $y
         hwire metal1 $y $ring_x [expr {$ring_x - 1.0}] 0.26
         cut via1 [expr {$ring_x - 1.0}] $y
-        hwire metal2 $y [expr {$ring_x - 1.0}] [dac_strap_x vss]
-        cut via2 [dac_strap_x vss] $y
+        hwire metal2 $y [expr {$ring_x - 1.0}] [dac_strap_x vdd]
+        cut via2 [dac_strap_x vdd] $y
     }
 
     # Base halves below and above the array, mirrored about its centre row.
@@ -683,8 +686,8 @@ proc draw_dac_array {} {
     set top_row [expr {$grid_rows - 1}]
     set lowest [tcl::mathfunc::min {*}[lmap net $dac(base_lines) {dac_base_line_y bottom $net}]]
     set spans [dict create \
-        vss   [list $lowest [dac_far_y 0]] \
-        vdd   [list $lowest [dac_near_y 1]] \
+        vss   [list $lowest [dac_base_line_y top gate]] \
+        vdd   [list $lowest [dac_far_y 0]] \
         gate  [list [dac_base_line_y bottom gate] [dac_base_line_y top gate]] \
         tail  [list [dac_base_line_y bottom tail] [dac_line_y [expr {$top_row - 1}] tail]] \
         bs    [list [dac_base_line_y bottom bs] [dac_far_y $dac(bs_track)]] \
@@ -720,6 +723,8 @@ proc draw_dac_array {} {
 # terminal on vss. Each row is narrow enough to keep its middle fingers within
 # the latch-up distance of its own guard ring. The load bank of six segments,
 # the outer two dummies, stands above the three, with its vop ends at the bottom.
+# Like the DAC bank it stands in an n-well on vdd, and its dummies are tied to
+# the well ring at both ends.
 
 # Geometry in um. The segment is 1.42 um wide, just off the kit's 1.41 um bin,
 # so that Magic extracts the generic res_high_po that the schematic simulates.
@@ -734,6 +739,7 @@ array set input {
     m2_y        40.0
     seg_w       1.42
     seg_l       522.7
+    ring_gap    0.525
     segments    6
     bank_pitch  1.9
     bank_y      319.6
@@ -741,7 +747,6 @@ array set input {
     source_y    -45.0
     drain_y     35.0
     vop_y       53.0
-    vss_y       54.0
     vdd_above   4.2
 }
 
@@ -760,7 +765,7 @@ proc input_devices {} {
     device input_stage_m2 sky130_fd_pr__nfet_01v8 \
         [list w $input(m2_w) l $input(m2_l) nf $input(m2_nf)]
     device input_stage_load sky130_fd_pr__res_high_po_1p41 \
-        [list w $input(seg_w) l $input(seg_l) nx $input(segments)]
+        [list w $input(seg_w) l $input(seg_l) nx $input(segments) n_guard 1]
 }
 
 # One M1 row at x: gate bars onto the two gate lines, dummies and guard ring
@@ -866,25 +871,21 @@ proc draw_input_stage {} {
         stub $x $top $vdd_y
         stub $x $bottom $input(vop_y)
     }
-    hwire metal2 $vdd_y [expr {$first - 0.2}] [expr {$last + 0.2}]
     hwire metal2 $input(vop_y) [expr {$first - 0.2}] [expr {$last + 0.2}]
 
-    # dummy segments on the bank ring
-    set ring_dx [expr {($input(segments) / 2.0) * $input(bank_pitch) + 0.325}]
+    # dummy segments on the well ring, and the ring up to the vdd line
+    set ring_dx [expr {[input_column_x [expr {$input(segments) - 1}]] + $input(seg_w) / 2.0 \
+        + $input(ring_gap) + 0.085}]
     foreach side {-1 1} index [list 0 [expr {$input(segments) - 1}]] {
         set x [input_column_x $index]
         foreach y [list $top $bottom] {
             cut mcon [expr {$side * $ring_dx}] $y
             hwire metal1 $y [expr {$side * $ring_dx}] $x
         }
+        stub $x $top $vdd_y
     }
-
-    # bank ring down to the vss strap. The drop lands between two M1 columns,
-    # clear of their vias.
-    set vss_x [expr {0.395 - $input(m1_x)}]
-    stub [input_column_x 0] $bottom $input(vss_y)
-    hwire metal2 $input(vss_y) [expr {$vss_x - 0.2}] [expr {[input_column_x 0] + 0.2}]
-    drop $vss_x $input(source_y) $input(vss_y)
+    hwire metal2 $vdd_y [expr {[input_column_x 0] - 0.2}] \
+        [expr {[input_column_x [expr {$input(segments) - 1}]] + 0.2}]
 
     # ports
     set number 1
