@@ -148,83 +148,87 @@ T {replica reference and its filter} 2600 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -640 0 0 {name=RR0 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -670 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 2600 -610 0 1 {name=l136 lab=rep1}
-C {lab_pin.sym} 2580 -640 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 2580 -640 0 0 {name=l137 lab=vdd}
 T {10 x 120k: the load segment, 1.2 MOhm at 0.5 uA} 2640 -680 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 -640 0 0 {name=RR1 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 -670 0 1 {name=l138 lab=rep1}
 C {lab_pin.sym} 2720 -610 0 1 {name=l139 lab=rep2}
-C {lab_pin.sym} 2700 -640 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 2700 -640 0 0 {name=l140 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2840 -640 0 0 {name=RR2 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2840 -670 0 1 {name=l141 lab=rep2}
 C {lab_pin.sym} 2840 -610 0 1 {name=l142 lab=rep3}
-C {lab_pin.sym} 2820 -640 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 2820 -640 0 0 {name=l143 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2960 -640 0 0 {name=RR3 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2960 -670 0 1 {name=l144 lab=rep3}
 C {lab_pin.sym} 2960 -610 0 1 {name=l145 lab=rep4}
-C {lab_pin.sym} 2940 -640 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 2940 -640 0 0 {name=l146 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3080 -640 0 0 {name=RR4 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3080 -670 0 1 {name=l147 lab=rep4}
 C {lab_pin.sym} 3080 -610 0 1 {name=l148 lab=rep5}
-C {lab_pin.sym} 3060 -640 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 3060 -640 0 0 {name=l149 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3200 -640 0 0 {name=RR5 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 -670 0 1 {name=l150 lab=rep5}
 C {lab_pin.sym} 3200 -610 0 1 {name=l151 lab=rep6}
-C {lab_pin.sym} 3180 -640 0 0 {name=l152 lab=vss}
+C {lab_pin.sym} 3180 -640 0 0 {name=l152 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3320 -640 0 0 {name=RR6 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3320 -670 0 1 {name=l153 lab=rep6}
 C {lab_pin.sym} 3320 -610 0 1 {name=l154 lab=rep7}
-C {lab_pin.sym} 3300 -640 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 3300 -640 0 0 {name=l155 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3440 -640 0 0 {name=RR7 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3440 -670 0 1 {name=l156 lab=rep7}
 C {lab_pin.sym} 3440 -610 0 1 {name=l157 lab=rep8}
-C {lab_pin.sym} 3420 -640 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 3420 -640 0 0 {name=l158 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3560 -640 0 0 {name=RR8 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3560 -670 0 1 {name=l159 lab=rep8}
 C {lab_pin.sym} 3560 -610 0 1 {name=l160 lab=rep9}
-C {lab_pin.sym} 3540 -640 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 3540 -640 0 0 {name=l161 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3680 -640 0 0 {name=RR9 W=1.42 L=522.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3680 -670 0 1 {name=l162 lab=rep9}
 C {lab_pin.sym} 3680 -610 0 1 {name=l163 lab=irep}
-C {lab_pin.sym} 3660 -640 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 3660 -640 0 0 {name=l164 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2600 -400 0 0 {name=RF0 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -430 0 1 {name=l165 lab=irep}
 C {lab_pin.sym} 2600 -370 0 1 {name=l166 lab=flt1}
-C {lab_pin.sym} 2580 -400 0 0 {name=l167 lab=vss}
-T {8 MOhm with 50 pF: 400 Hz} 2640 -440 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2580 -400 0 0 {name=l167 lab=vdd}
+T {8 MOhm with 53 pF: 370 Hz, bodies on vdd} 2640 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2720 -400 0 0 {name=RF1 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2720 -430 0 1 {name=l168 lab=flt1}
 C {lab_pin.sym} 2720 -370 0 1 {name=l169 lab=flt2}
-C {lab_pin.sym} 2700 -400 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 2700 -400 0 0 {name=l170 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2840 -400 0 0 {name=RF2 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2840 -430 0 1 {name=l171 lab=flt2}
 C {lab_pin.sym} 2840 -370 0 1 {name=l172 lab=flt3}
-C {lab_pin.sym} 2820 -400 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 2820 -400 0 0 {name=l173 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2960 -400 0 0 {name=RF3 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2960 -430 0 1 {name=l174 lab=flt3}
 C {lab_pin.sym} 2960 -370 0 1 {name=l175 lab=flt4}
-C {lab_pin.sym} 2940 -400 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 2940 -400 0 0 {name=l176 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3080 -400 0 0 {name=RF4 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3080 -430 0 1 {name=l177 lab=flt4}
 C {lab_pin.sym} 3080 -370 0 1 {name=l178 lab=flt5}
-C {lab_pin.sym} 3060 -400 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 3060 -400 0 0 {name=l179 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3200 -400 0 0 {name=RF5 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 -430 0 1 {name=l180 lab=flt5}
 C {lab_pin.sym} 3200 -370 0 1 {name=l181 lab=flt6}
-C {lab_pin.sym} 3180 -400 0 0 {name=l182 lab=vss}
+C {lab_pin.sym} 3180 -400 0 0 {name=l182 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3320 -400 0 0 {name=RF6 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3320 -430 0 1 {name=l183 lab=flt6}
 C {lab_pin.sym} 3320 -370 0 1 {name=l184 lab=flt7}
-C {lab_pin.sym} 3300 -400 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 3300 -400 0 0 {name=l185 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3440 -400 0 0 {name=RF7 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3440 -430 0 1 {name=l186 lab=flt7}
 C {lab_pin.sym} 3440 -370 0 1 {name=l187 lab=von}
-C {lab_pin.sym} 3420 -400 0 0 {name=l188 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -400 0 0 {name=MC[9:0] L=10 W=60 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 -430 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 3680 -400 0 0 {name=l190 lab=von}
-C {lab_pin.sym} 3720 -370 0 1 {name=l191 lab=vss}
-C {lab_pin.sym} 3720 -400 0 1 {name=l192 lab=vss}
-T {5 pF each, inverted at 1.2 V} 3740 -440 0 0 0.25 0.25 {}
+C {lab_pin.sym} 3420 -400 0 0 {name=l188 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 -400 0 0 {name=XCF[25:0] model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 -430 0 1 {name=l189 lab=von}
+C {lab_pin.sym} 3700 -370 0 1 {name=l190 lab=vdd}
+T {53 pF to vdd, so von rides the supply
+as vop does. 47 pF at ff holds the
+corner under 500 Hz.} 3740 -440 0 0 0.25 0.25 {}
+C {capa.sym} 3900 -400 0 0 {name=CWB value=1.1p m=1}
+C {lab_pin.sym} 3900 -430 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 3900 -370 0 1 {name=l192 lab=vss}
+T {bottom plates, estimate} 3940 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -250 0 0 {name=M26 L=0.35 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3520 -220 0 1 {name=l193 lab=von}
 C {lab_pin.sym} 3480 -250 0 0 {name=l194 lab=done}
