@@ -18,95 +18,168 @@ C {iopin.sym} -360 -540 0 0 {name=p9 lab=irep}
 C {iopin.sym} -360 -500 0 0 {name=p10 lab=iota}
 T {bias from the core} -400 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -400 0 0 {name=MB[4:0] L=4 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -430 0 1 {name=l1 lab=iota}
-C {lab_pin.sym} -320 -400 0 0 {name=l2 lab=iota}
-C {lab_pin.sym} -280 -370 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} -280 -400 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} -280 -430 0 1 {name=l301 lab=iota}
+C {lab_pin.sym} -320 -400 0 0 {name=l302 lab=iota}
+C {lab_pin.sym} -280 -370 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} -280 -400 0 1 {name=l304 lab=vss}
 T {0.1 uA a unit} -260 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -240 0 0 {name=MT[1:0] L=4 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -270 0 1 {name=l5 lab=tail}
-C {lab_pin.sym} -320 -240 0 0 {name=l6 lab=iota}
-C {lab_pin.sym} -280 -210 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} -280 -240 0 1 {name=l8 lab=vss}
-T {tail, 0.2 uA} -260 -280 0 0 0.25 0.25 {}
-T {input pair and diode loads} 0 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M3 L=2 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l9 lab=pd1}
-C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=vop}
-C {lab_pin.sym} 20 -370 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} 20 -400 0 1 {name=l12 lab=vss}
-T {10/2 pair in weak inversion} 40 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M4 L=2 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 1 {name=l13 lab=pd2}
-C {lab_pin.sym} 180 -400 0 0 {name=l14 lab=von}
-C {lab_pin.sym} 220 -370 0 1 {name=l15 lab=tail}
-C {lab_pin.sym} 220 -400 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=M5 L=0.5 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -670 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} -20 -640 0 0 {name=l18 lab=pd1}
-C {lab_pin.sym} 20 -610 0 1 {name=l19 lab=pd1}
-C {lab_pin.sym} 20 -640 0 1 {name=l20 lab=vdd}
-T {Standard threshold. With 0.6 V of Vsd the diodes
-stay clear of the DIBL that made lvt mirrors
-ratio with their drain voltage.} 40 -690 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=M6 L=0.5 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -670 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 180 -640 0 0 {name=l22 lab=pd2}
-C {lab_pin.sym} 220 -610 0 1 {name=l23 lab=pd2}
-C {lab_pin.sym} 220 -640 0 1 {name=l24 lab=vdd}
-T {normal mode, about 8 nS into gate} 500 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -760 0 0 {name=M7 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -790 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 480 -760 0 0 {name=l26 lab=pd1}
-C {lab_pin.sym} 520 -730 0 1 {name=l27 lab=gate}
-C {lab_pin.sym} 520 -760 0 1 {name=l28 lab=vdd}
-T {0.5/20 against 20/0.5, about 0.35 nA} 540 -800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -760 0 0 {name=M8 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -790 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 680 -760 0 0 {name=l42 lab=pd2}
-C {lab_pin.sym} 720 -730 0 1 {name=l43 lab=nd1}
-C {lab_pin.sym} 720 -760 0 1 {name=l44 lab=vdd}
-T {same divider as M7} 740 -480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=M9 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -330 0 1 {name=l57 lab=nd1}
-C {lab_pin.sym} 680 -300 0 0 {name=l58 lab=nd1}
-C {lab_pin.sym} 720 -270 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 720 -300 0 1 {name=l60 lab=vss}
-T {At 0.35 nA the diode sits within 25 mV of
-the gate of M1, so M7 to M10 see nearly equal
-drains. Series stacks that matched it closer
-made every supply ramp a stiff problem.} 740 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M10 L=20 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -330 0 1 {name=l77 lab=gate}
-C {lab_pin.sym} 480 -300 0 0 {name=l78 lab=nd1}
-C {lab_pin.sym} 520 -270 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 520 -300 0 1 {name=l80 lab=vss}
-T {fast-settle mode, twice the pair, about 6 uS} 1100 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -640 0 0 {name=M11 L=0.5 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -670 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 1080 -640 0 0 {name=l98 lab=pd1}
-C {lab_pin.sym} 1120 -610 0 1 {name=l99 lab=fsrc}
-C {lab_pin.sym} 1120 -640 0 1 {name=l100 lab=vdd}
-T {2:1 of M5, 0.3 to 0.6 uA of slew} 1140 -680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -640 0 0 {name=M12 L=0.5 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -670 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 1280 -640 0 0 {name=l102 lab=pd2}
-C {lab_pin.sym} 1320 -610 0 1 {name=l103 lab=fmir}
-C {lab_pin.sym} 1320 -640 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -240 0 0 {name=M13 L=0.5 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -270 0 1 {name=l105 lab=nf1}
-C {lab_pin.sym} 1280 -240 0 0 {name=l106 lab=nf1}
-C {lab_pin.sym} 1320 -210 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1320 -240 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -240 0 0 {name=MTB L=4 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -270 0 1 {name=l305 lab=nb1}
+C {lab_pin.sym} -320 -240 0 0 {name=l306 lab=iota}
+C {lab_pin.sym} -280 -210 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} -280 -240 0 1 {name=l308 lab=vss}
+T {0.1 uA for the normal tail} -260 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -80 0 0 {name=MPB L=0.5 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -110 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} -320 -80 0 0 {name=l310 lab=nb1}
+C {lab_pin.sym} -280 -50 0 1 {name=l311 lab=nb1}
+C {lab_pin.sym} -280 -80 0 1 {name=l312 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -80 0 0 {name=MPT L=20 W=48 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -110 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} -120 -80 0 0 {name=l314 lab=nb1}
+C {lab_pin.sym} -80 -50 0 1 {name=l315 lab=nb2}
+C {lab_pin.sym} -80 -80 0 1 {name=l316 lab=vdd}
+T {Short against long divides by about 60,
+about 1.7 nA over the corners.} -60 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 80 0 0 {name=MND L=20 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 50 0 1 {name=l317 lab=nb2}
+C {lab_pin.sym} -320 80 0 0 {name=l318 lab=nb2}
+C {lab_pin.sym} -280 110 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} -280 80 0 1 {name=l320 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -100 80 0 0 {name=MNT L=20 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 50 0 1 {name=l321 lab=tailn}
+C {lab_pin.sym} -120 80 0 0 {name=l322 lab=nb2}
+C {lab_pin.sym} -80 110 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} -80 80 0 1 {name=l324 lab=vss}
+T {normal tail} -60 40 0 0 0.25 0.25 {}
+T {normal mode, about 6 nS into gate} 0 -880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN3 L=20 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l325 lab=pn1}
+C {lab_pin.sym} -20 -400 0 0 {name=l326 lab=vop}
+C {lab_pin.sym} 20 -370 0 1 {name=l327 lab=tailn}
+C {lab_pin.sym} 20 -400 0 1 {name=l328 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MN4 L=20 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l329 lab=pn2}
+C {lab_pin.sym} 180 -400 0 0 {name=l330 lab=von}
+C {lab_pin.sym} 220 -370 0 1 {name=l331 lab=tailn}
+C {lab_pin.sym} 220 -400 0 1 {name=l332 lab=vss}
+T {200 um2 a side for a 0.25 mV sigma} 40 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=MNL1[3:0] L=20 W=7.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -670 0 1 {name=l333 lab=vdd}
+C {lab_pin.sym} -20 -640 0 0 {name=l334 lab=pn1}
+C {lab_pin.sym} 20 -610 0 1 {name=l335 lab=pn1}
+C {lab_pin.sym} 20 -640 0 1 {name=l336 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=MNL2[3:0] L=20 W=7.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -670 0 1 {name=l337 lab=vdd}
+C {lab_pin.sym} 180 -640 0 0 {name=l338 lab=pn2}
+C {lab_pin.sym} 220 -610 0 1 {name=l339 lab=pn2}
+C {lab_pin.sym} 220 -640 0 1 {name=l340 lab=vdd}
+T {Four units against the one of M7 and M8,
+so the ratio holds at every corner. A unit
+of 150 um2 keeps each mirror near 0.5 mV.} 40 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -760 0 0 {name=M7 L=20 W=7.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -790 0 1 {name=l341 lab=vdd}
+C {lab_pin.sym} 480 -760 0 0 {name=l342 lab=pn1}
+C {lab_pin.sym} 520 -730 0 1 {name=l343 lab=p7}
+C {lab_pin.sym} 520 -760 0 1 {name=l344 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -640 0 0 {name=MC7 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -670 0 1 {name=l345 lab=p7}
+C {lab_pin.sym} 480 -640 0 0 {name=l346 lab=pn1}
+C {lab_pin.sym} 520 -610 0 1 {name=l347 lab=gate}
+C {lab_pin.sym} 520 -640 0 1 {name=l348 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -760 0 0 {name=M8 L=20 W=7.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -790 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 680 -760 0 0 {name=l350 lab=pn2}
+C {lab_pin.sym} 720 -730 0 1 {name=l351 lab=p8}
+C {lab_pin.sym} 720 -760 0 1 {name=l352 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -640 0 0 {name=MC8 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -670 0 1 {name=l353 lab=p8}
+C {lab_pin.sym} 680 -640 0 0 {name=l354 lab=pn2}
+C {lab_pin.sym} 720 -610 0 1 {name=l355 lab=nd1}
+C {lab_pin.sym} 720 -640 0 1 {name=l356 lab=vdd}
+T {one unit each, about 0.2 nA} 740 -800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -420 0 0 {name=MC9 L=2 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -450 0 1 {name=l357 lab=nd1}
+C {lab_pin.sym} 680 -420 0 0 {name=l358 lab=nd1}
+C {lab_pin.sym} 720 -390 0 1 {name=l359 lab=y9}
+C {lab_pin.sym} 720 -420 0 1 {name=l360 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=M9 L=20 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -330 0 1 {name=l361 lab=y9}
+C {lab_pin.sym} 680 -300 0 0 {name=l362 lab=nd1}
+C {lab_pin.sym} 720 -270 0 1 {name=l363 lab=vss}
+C {lab_pin.sym} 720 -300 0 1 {name=l364 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -420 0 0 {name=MC10 L=2 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -450 0 1 {name=l365 lab=gate}
+C {lab_pin.sym} 480 -420 0 0 {name=l366 lab=nd1}
+C {lab_pin.sym} 520 -390 0 1 {name=l367 lab=y10}
+C {lab_pin.sym} 520 -420 0 1 {name=l368 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M10 L=20 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 1 {name=l369 lab=y10}
+C {lab_pin.sym} 480 -300 0 0 {name=l370 lab=nd1}
+C {lab_pin.sym} 520 -270 0 1 {name=l371 lab=vss}
+C {lab_pin.sym} 520 -300 0 1 {name=l372 lab=vss}
+T {The mirrors are self-cascoded because nd1 sits
+100 to 180 mV below the gate of M1, and the
+drain-voltage pull of the long devices alone
+put 1 to 2 mV into the null.} 740 -360 0 0 0.25 0.25 {}
+T {fast-settle mode, about 6 uS} 1100 -880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=MFT L=4 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -150 0 1 {name=l373 lab=ftail}
+C {lab_pin.sym} 880 -120 0 0 {name=l374 lab=iota}
+C {lab_pin.sym} 920 -90 0 1 {name=l375 lab=vss}
+C {lab_pin.sym} 920 -120 0 1 {name=l376 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -260 0 0 {name=MFS L=0.5 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -290 0 1 {name=l377 lab=tailf}
+C {lab_pin.sym} 880 -260 0 0 {name=l378 lab=fast}
+C {lab_pin.sym} 920 -230 0 1 {name=l379 lab=ftail}
+C {lab_pin.sym} 920 -260 0 1 {name=l380 lab=vss}
+T {2 uA, off in normal mode} 940 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -540 0 0 {name=M3 L=2 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -570 0 1 {name=l381 lab=pd1}
+C {lab_pin.sym} 880 -540 0 0 {name=l382 lab=vop}
+C {lab_pin.sym} 920 -510 0 1 {name=l383 lab=tailf}
+C {lab_pin.sym} 920 -540 0 1 {name=l384 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -540 0 0 {name=M4 L=2 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -570 0 1 {name=l385 lab=pd2}
+C {lab_pin.sym} 1280 -540 0 0 {name=l386 lab=von}
+C {lab_pin.sym} 1320 -510 0 1 {name=l387 lab=tailf}
+C {lab_pin.sym} 1320 -540 0 1 {name=l388 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -760 0 0 {name=M5 L=1.3 W=70 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -790 0 1 {name=l389 lab=vdd}
+C {lab_pin.sym} 1080 -760 0 0 {name=l390 lab=pd1}
+C {lab_pin.sym} 1120 -730 0 1 {name=l391 lab=pd1}
+C {lab_pin.sym} 1120 -760 0 1 {name=l392 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -760 0 0 {name=M6 L=1.3 W=70 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -790 0 1 {name=l393 lab=vdd}
+C {lab_pin.sym} 1280 -760 0 0 {name=l394 lab=pd2}
+C {lab_pin.sym} 1320 -730 0 1 {name=l395 lab=pd2}
+C {lab_pin.sym} 1320 -760 0 1 {name=l396 lab=vdd}
+T {1 uA a side keeps pd1 and pd2 near 7 MHz
+with devices large enough for a 1.5 mV null.} 1140 -800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -640 0 0 {name=M11 L=3.6 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -670 0 1 {name=l397 lab=vdd}
+C {lab_pin.sym} 1080 -640 0 0 {name=l398 lab=pd1}
+C {lab_pin.sym} 1120 -610 0 1 {name=l399 lab=fsrc}
+C {lab_pin.sym} 1120 -640 0 1 {name=l400 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -640 0 0 {name=M12 L=3.6 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -670 0 1 {name=l401 lab=vdd}
+C {lab_pin.sym} 1480 -640 0 0 {name=l402 lab=pd2}
+C {lab_pin.sym} 1520 -610 0 1 {name=l403 lab=fmir}
+C {lab_pin.sym} 1520 -640 0 1 {name=l404 lab=vdd}
+T {1:5 of M5, 0.2 uA} 1540 -680 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -240 0 0 {name=M13 L=0.5 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -270 0 1 {name=l405 lab=nf1}
+C {lab_pin.sym} 1480 -240 0 0 {name=l406 lab=nf1}
+C {lab_pin.sym} 1520 -210 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 1520 -240 0 1 {name=l408 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -240 0 0 {name=M14 L=0.5 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -270 0 1 {name=l409 lab=fsnk}
+C {lab_pin.sym} 1080 -240 0 0 {name=l410 lab=nf1}
+C {lab_pin.sym} 1120 -210 0 1 {name=l411 lab=vss}
+C {lab_pin.sym} 1120 -240 0 1 {name=l412 lab=vss}
 T {At the density of M1, nf1 sits at
 the gate voltage, so M11 to M14 see
-equal drains and the two modes
-null within a millivolt.} 1340 -280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -240 0 0 {name=M14 L=0.5 W=40 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -270 0 1 {name=l109 lab=fsnk}
-C {lab_pin.sym} 1080 -240 0 0 {name=l110 lab=nf1}
-C {lab_pin.sym} 1120 -210 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1120 -240 0 1 {name=l112 lab=vss}
+equal drains.} 1540 -280 0 0 0.25 0.25 {}
 T {mode switches} 1700 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -440 0 0 {name=M15 L=0.5 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -470 0 1 {name=l113 lab=fsrc}
