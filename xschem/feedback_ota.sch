@@ -53,67 +53,67 @@ C {lab_pin.sym} -80 110 0 1 {name=l323 lab=vss}
 C {lab_pin.sym} -80 80 0 1 {name=l324 lab=vss}
 T {normal tail} -60 40 0 0 0.25 0.25 {}
 T {normal mode, about 6 nS into gate} 0 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN3 L=20 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN3 L=20 W=14 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l325 lab=pn1}
 C {lab_pin.sym} -20 -400 0 0 {name=l326 lab=vop}
 C {lab_pin.sym} 20 -370 0 1 {name=l327 lab=tailn}
 C {lab_pin.sym} 20 -400 0 1 {name=l328 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MN4 L=20 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MN4 L=20 W=14 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l329 lab=pn2}
 C {lab_pin.sym} 180 -400 0 0 {name=l330 lab=von}
 C {lab_pin.sym} 220 -370 0 1 {name=l331 lab=tailn}
 C {lab_pin.sym} 220 -400 0 1 {name=l332 lab=vss}
-T {200 um2 a side for a 0.25 mV sigma} 40 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=MNL1[3:0] L=20 W=7.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {280 um2 a side, 0.2 mV sigma} 40 -440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=MNL1[3:0] L=20 W=12 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} -20 -640 0 0 {name=l334 lab=pn1}
 C {lab_pin.sym} 20 -610 0 1 {name=l335 lab=pn1}
 C {lab_pin.sym} 20 -640 0 1 {name=l336 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=MNL2[3:0] L=20 W=7.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=MNL2[3:0] L=20 W=12 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -670 0 1 {name=l337 lab=vdd}
 C {lab_pin.sym} 180 -640 0 0 {name=l338 lab=pn2}
 C {lab_pin.sym} 220 -610 0 1 {name=l339 lab=pn2}
 C {lab_pin.sym} 220 -640 0 1 {name=l340 lab=vdd}
 T {Four units against the one of M7 and M8,
 so the ratio holds at every corner. A unit
-of 150 um2 keeps each mirror near 0.5 mV.} 40 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -760 0 0 {name=M7 L=20 W=7.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+of 240 um2 keeps each mirror near 0.4 mV.} 40 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -760 0 0 {name=M7 L=20 W=12 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -790 0 1 {name=l341 lab=vdd}
 C {lab_pin.sym} 480 -760 0 0 {name=l342 lab=pn1}
 C {lab_pin.sym} 520 -730 0 1 {name=l343 lab=p7}
 C {lab_pin.sym} 520 -760 0 1 {name=l344 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -640 0 0 {name=MC7 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -640 0 0 {name=MC7 L=2 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -670 0 1 {name=l345 lab=p7}
 C {lab_pin.sym} 480 -640 0 0 {name=l346 lab=pn1}
 C {lab_pin.sym} 520 -610 0 1 {name=l347 lab=gate}
 C {lab_pin.sym} 520 -640 0 1 {name=l348 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -760 0 0 {name=M8 L=20 W=7.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -760 0 0 {name=M8 L=20 W=12 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -790 0 1 {name=l349 lab=vdd}
 C {lab_pin.sym} 680 -760 0 0 {name=l350 lab=pn2}
 C {lab_pin.sym} 720 -730 0 1 {name=l351 lab=p8}
 C {lab_pin.sym} 720 -760 0 1 {name=l352 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -640 0 0 {name=MC8 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -640 0 0 {name=MC8 L=2 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -670 0 1 {name=l353 lab=p8}
 C {lab_pin.sym} 680 -640 0 0 {name=l354 lab=pn2}
 C {lab_pin.sym} 720 -610 0 1 {name=l355 lab=nd1}
 C {lab_pin.sym} 720 -640 0 1 {name=l356 lab=vdd}
 T {one unit each, about 0.2 nA} 740 -800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -420 0 0 {name=MC9 L=2 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -420 0 0 {name=MC9 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -450 0 1 {name=l357 lab=nd1}
 C {lab_pin.sym} 680 -420 0 0 {name=l358 lab=nd1}
 C {lab_pin.sym} 720 -390 0 1 {name=l359 lab=y9}
 C {lab_pin.sym} 720 -420 0 1 {name=l360 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=M9 L=20 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=M9 L=20 W=14 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l361 lab=y9}
 C {lab_pin.sym} 680 -300 0 0 {name=l362 lab=nd1}
 C {lab_pin.sym} 720 -270 0 1 {name=l363 lab=vss}
 C {lab_pin.sym} 720 -300 0 1 {name=l364 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -420 0 0 {name=MC10 L=2 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -420 0 0 {name=MC10 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -450 0 1 {name=l365 lab=gate}
 C {lab_pin.sym} 480 -420 0 0 {name=l366 lab=nd1}
 C {lab_pin.sym} 520 -390 0 1 {name=l367 lab=y10}
 C {lab_pin.sym} 520 -420 0 1 {name=l368 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M10 L=20 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M10 L=20 W=14 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l369 lab=y10}
 C {lab_pin.sym} 480 -300 0 0 {name=l370 lab=nd1}
 C {lab_pin.sym} 520 -270 0 1 {name=l371 lab=vss}
