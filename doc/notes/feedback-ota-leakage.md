@@ -1,6 +1,6 @@
 # Leakage into the gate
 
-The feedback OTA reaches the gate of M1 through two transconductors. The normal one is always on and delivers about 0.2 nA a side, so any current that leaks into the gate in normal mode shifts the servo's null by about 0.13 mV for every picoampere. The fast one runs only while `fast` is high and is then about a thousand times stronger, so its own leakage does not matter while it runs.
+The feedback OTA reaches the gate of M1 through two transconductors. The normal one is always on and delivers about 0.2 nA a side, so any current that leaks into the gate in normal mode shifts the servo's null by about 0.17 mV for every picoampere. The fast one runs only while `fast` is high and is then about a thousand times stronger, so its own leakage does not matter while it runs.
 
 ## 1 First cut
 
@@ -28,6 +28,6 @@ A scratch operating point of the OTA alone, with `vop` servoed so that no net cu
 |---|---|---|---|
 | tt_1v80_27 | 0.20 | 0.0 | 0.29 |
 | ss_1v62_m20 | 0.22 | 0.0 | 0.26 |
-| ff_1v98_85 | 0.17 | 3 | 0.69 |
+| ff_1v98_85 | 0.17 | 3.5 | 0.69 |
 
 At ff_1v98_85 about half of the null comes from this leakage and half from the drain voltages of the mirrors (note on the feedback OTA null).

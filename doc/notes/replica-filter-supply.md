@@ -8,8 +8,8 @@ A scratch bench of the OTA alone (ideal `irep` sink, `done` high) gave the figur
 
 | Corner | Filter corner (Hz) | `von` at 10 kHz | `von` at 100 kHz | `irep` at 100 kHz |
 |---|---|---|---|---|
-| tt_1v80_27 | 343 | 0.998 | 0.998 | 0.995 |
-| ss_1v62_m20 | 284 | 0.999 | 0.999 | 0.994 |
-| ff_1v98_85 | 425 | 0.998 | 0.998 | 0.997 |
+| tt_1v80_27 | 339 | 0.987 | 0.987 | 0.994 |
+| ss_1v62_m20 | 282 | 0.990 | 0.989 | 0.993 |
+| ff_1v98_85 | 420 | 0.986 | 0.987 | 0.996 |
 
-With the MOS capacitors the same bench gave 0.035 for `von` and 0.877 for `irep` at 10 kHz at tt_1v80_27. The corner stays under 500 Hz at ff_1v98_85, where low resistors and low MIM capacitance meet, with 15% to spare.
+With the MOS capacitors the same bench gave 0.035 for `von` and 0.877 for `irep` at 10 kHz at tt_1v80_27. The corner stays under 500 Hz at ff_1v98_85, where low resistors and low MIM capacitance meet, with 16% to spare. With the MIM alone `von` tracked to 0.998. The rest of the lag comes from the gates of the two input devices on `von` (MN4 and M4, about 0.5 pF to `vss`), so about 13 mV/V of supply ripple still reaches `vop - von` in normal mode, about 1 mV/V referred to the sensor.
