@@ -22,7 +22,7 @@ Rfast   fast_src fast     1k
 * ----------------------------------------------------------------------------
 * The ammeter reads the stage current that the servo sets through the load.
 Vstage  vdd      vdd_in   0
-xbias   vdd 0 irep iota iss vcasn                    bias_core
+xbias   vdd 0 irep iota iss vcasn vdd                bias_core
 xin     vdd_in 0 gate vcasn vop                      input_stage
 xota    vdd 0 vop c1_top von fast done irep iota     feedback_ota
 xss     vdd 0 vop von outp outn iss                  second_stage

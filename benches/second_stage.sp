@@ -37,7 +37,7 @@ cload_n outn 0 1p
 * ----------------------------------------------------------------------------
 * Its tail follows the core current, and its inputs sit at the drop of the
 * core's replica current across a 1.2 MOhm replica resistor.
-xbias vdd_bias 0 irep iota iss_core vcasn bias_core
+xbias vdd_bias 0 irep iota iss_core vcasn vdd_bias bias_core
 xreplica vdd_bias irep 0 sky130_fd_pr__res_high_po W=0.35 L=1230 mult=1
 xdiode_ota iota iota 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725

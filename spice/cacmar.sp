@@ -32,8 +32,8 @@ xc1    c1_top sense sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=40 m=40
 * bottom plate to substrate, wire estimate
 cbot   sense vss 1.2p
 
-* amplifier
-xbias  vdd vss irep iota iss vcasn bias_core
+* amplifier, with the overload detector's leg idle at vdd
+xbias  vdd vss irep iota iss vcasn vdd bias_core
 xin    vdd vss gate vcasn vop input_stage
 xota   vdd vss vop ota_out von fast done irep iota feedback_ota
 xss    vdd vss vop von outp outn iss second_stage

@@ -13,6 +13,7 @@ C {iopin.sym} -200 -820 0 0 {name=p3 lab=irep}
 C {iopin.sym} -200 -780 0 0 {name=p4 lab=iota}
 C {iopin.sym} -200 -740 0 0 {name=p5 lab=iss}
 C {opin.sym} -200 -700 0 0 {name=p6 lab=vcasn}
+C {iopin.sym} -200 -660 0 0 {name=p7 lab=idet}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=MP2[1:0] L=8 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 -470 0 1 {name=l2 lab=pg}
@@ -60,6 +61,13 @@ C {lab_pin.sym} 1220 -470 0 1 {name=l29 lab=vcasn_raw}
 C {lab_pin.sym} 1180 -500 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 1220 -500 0 1 {name=l31 lab=vdd}
 T {0.5 uA cascode bias} 1270 -540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -1000 0 0 {name=MP8[1:0] L=20 W=5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2620 -1030 0 1 {name=l97 lab=detector_leg,vdd}
+C {lab_pin.sym} 2620 -970 0 1 {name=l98 lab=idet,detector_leg}
+C {lab_pin.sym} 2580 -1000 0 0 {name=l99 lab=pg}
+C {lab_pin.sym} 2620 -1000 0 1 {name=l100 lab=vdd}
+T {35 nA to the overload detector. 2 x 5/20 in series keep
+the units' density, and the area holds the copy to 1.5%} 2670 -1040 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=MN5 L=4 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 1 {name=l32 lab=nrep}
 C {lab_pin.sym} 1820 130 0 1 {name=l33 lab=vss}

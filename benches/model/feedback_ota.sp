@@ -16,7 +16,7 @@ rfast  fast_src fast 1k
 vdone  done_src 0 {(1 - fastmode) * vdd}
 rdone  done_src done 1k
 
-xbias  vdd 0 irep iota iss vcasn bias_core
+xbias  vdd 0 irep iota iss vcasn vdd bias_core
 
 * ----------------------------------------------------------------------------
 * OTA with vop driven about the replica level and the gate held

@@ -13,7 +13,7 @@ vdone  done_src 0 {vdd}
 rdone  done_src done 1k
 vfast  fast 0 0
 
-xbias  vdd 0 irep iota iss vcasn bias_core
+xbias  vdd 0 irep iota iss vcasn vdd bias_core
 
 * ----------------------------------------------------------------------------
 * Input through C1, servo, and the second stage as load
@@ -35,7 +35,7 @@ cloadn outn 0 1p
 * Open-loop copy for the transfer curve
 * ----------------------------------------------------------------------------
 * The gate of the copy is driven at the servoed level and stepped by 10 mV.
-xbias_copy vdd 0 irep_copy iota_copy iss_copy vcasn_copy bias_core
+xbias_copy vdd 0 irep_copy iota_copy iss_copy vcasn_copy vdd bias_core
 vgate_copy gate_copy 0 dc 0.42
 xin_copy   vdd 0 gate_copy vcasn_copy vop_copy input_stage
 xss_copy   vdd 0 vop_copy vop_copy outp_copy outn_copy iss_copy second_stage

@@ -10,7 +10,7 @@ Cacmar model parameters: second stage gain, compression and pole
 * Supplies and bias
 * ----------------------------------------------------------------------------
 vdd    vdd 0 {vdd}
-xbias  vdd 0 irep iota iss vcasn bias_core
+xbias  vdd 0 irep iota iss vcasn vdd bias_core
 
 * ----------------------------------------------------------------------------
 * Inputs about the replica level, 1 pF loads
