@@ -140,7 +140,7 @@ C {lab_pin.sym} 2020 180 0 1 {name=l78 lab=high_stage}
 C {lab_pin.sym} 1980 150 0 0 {name=l79 lab=pbias}
 C {lab_pin.sym} 2020 150 0 1 {name=l80 lab=vdd}
 T {half of MPB, 18 nA, drawn while inside the window} 2070 110 0 0 0.25 0.25 {}
-C {capa.sym} 1600 400 0 0 {name=CWH m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1600 400 0 0 {name=CWH m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1600 370 0 1 {name=l81 lab=high_out}
 C {lab_pin.sym} 1600 430 0 1 {name=l82 lab=vss}
 T {wire estimate} 1640 390 0 0 0.25 0.25 {}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 3220 180 0 1 {name=l108 lab=low_stage}
 C {lab_pin.sym} 3180 150 0 0 {name=l109 lab=pbias}
 C {lab_pin.sym} 3220 150 0 1 {name=l110 lab=vdd}
 T {half of MPB, 18 nA, drawn while tripped} 3270 110 0 0 0.25 0.25 {}
-C {capa.sym} 2800 400 0 0 {name=CWL m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 2800 400 0 0 {name=CWL m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2800 370 0 1 {name=l111 lab=low_out}
 C {lab_pin.sym} 2800 430 0 1 {name=l112 lab=vss}
 T {wire estimate} 2840 390 0 0 0.25 0.25 {}
