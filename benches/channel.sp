@@ -8,7 +8,7 @@ Cacmar whole channel: calibration, then the 10 kHz tone
 .control
 save v(vdd) v(sense) v(outp) v(outn) i(vdd) v(xsys.code4) v(xsys.code3)
 + v(xsys.code2) v(xsys.code1) v(xsys.code0) v(xsys.fast) v(xsys.done)
-+ v(xsys.decision)
++ v(xsys.decision) v(xsys.xchan.xcore.xblocks.vop) v(xsys.xchan.xcore.xblocks.von)
 
 * The fast loop tracks the tone, so the gate keeps the tone's value at the
 * moment fast falls. The tone is phased to peak there (80.5 us), the worst
@@ -55,8 +55,13 @@ meas tran out_mean avg out from = 200u to = 300u
 let held_residue_mv = out_mean * 1000
 echo "held_residue_mv = $&held_residue_mv"
 
-* fast rises again after done only for an overload sequence
-let fast_after = v(xsys.fast) * (time gt t_done)
+* the largest vop - von after done, which the overload detector watches
+let window = abs(v(xsys.xchan.xcore.xblocks.vop) - v(xsys.xchan.xcore.xblocks.von)) * 1000
+meas tran window_peak_mv max window from = 100u to = 300u
+
+* fast rises again after done only for an overload sequence; its own fall
+* at done takes a few nanoseconds
+let fast_after = v(xsys.fast) * (time gt t_done + 100n)
 meas tran fast_peak max fast_after
 let overload_after_done = fast_peak gt half
 echo "overload_after_done = $&overload_after_done"

@@ -48,7 +48,7 @@ vc1    code1 0 {bit1 * vdd}
 vc0    code0 0 {bit0 * vdd}
 
 xchan  vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done hold decision cacmar
++ fast cmp_enable done hold decision overload cacmar
 cloadp outp 0 1p
 cloadn outn 0 1p
 

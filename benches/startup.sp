@@ -40,7 +40,7 @@ rsen    sense       0 20k
 csen    sense       0 2p
 
 xchan   vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done hold decision cacmar
++ fast cmp_enable done hold decision overload cacmar
 cloadp  outp        0 1p
 cloadn  outn        0 1p
 

@@ -297,7 +297,7 @@ proc model_bench::run {root header netlist folder} {
 
     # the same bench around the transistors and around the model
     set channel [fileutil::cat [file join $root benches model channel.sp]]
-    set ports "vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0\n+ fast cmp_enable done hold decision"
+    set ports "vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0\n+ fast cmp_enable done hold decision overload"
     fileutil::writeFile [file join $folder channel_instance.sp] \
         ".include \"$root/spice/cacmar.sp\"\nxchan $ports cacmar\n"
     set transistors [simulate channel_transistors \

@@ -8,9 +8,9 @@
 * Channel
 * ----------------------------------------------------------------------------
 .subckt cacmar vdd vss sense outp outn iref vtarget clk
-+ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision overload
 xcore  vdd vss sense outp outn iref vtarget clk
-+ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision overload
 + gate gate gate cacmar_core
 .ends cacmar
 
@@ -21,10 +21,10 @@ xcore  vdd vss sense outp outn iref vtarget clk
 * gate of M1, which the level above joins. The stability and AC benches
 * insert their probes there.
 .subckt cacmar_core vdd vss sense outp outn iref vtarget clk
-+ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision overload
 + ota_out c1_top gate
 xblocks vdd vdd vdd vdd vdd vdd vss sense outp outn iref vtarget clk
-+ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision overload
 + ota_out c1_top gate cacmar_blocks
 .ends cacmar_core
 
@@ -35,7 +35,7 @@ xblocks vdd vdd vdd vdd vdd vdd vss sense outp outn iref vtarget clk
 * supply coupling. Every other level joins them.
 .subckt cacmar_blocks vdd_dac vdd_ota vdd_input vdd_second vdd_bias vdd_cmp vss
 + sense outp outn iref vtarget clk
-+ code4 code3 code2 code1 code0 fast cmp_enable done hold decision
++ code4 code3 code2 code1 code0 fast cmp_enable done hold decision overload
 + ota_out c1_top gate
 
 * sensor bias
@@ -47,13 +47,14 @@ xc1    c1_top sense sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=40 m=40
 cbot   sense vss 1.2p
 
 * amplifier
-xbias  vdd_bias vss irep iota iss vcasn bias_core
+xbias  vdd_bias vss irep iota iss vcasn idet bias_core
 xin    vdd_input vss gate vcasn vop input_stage
 xota   vdd_ota vss vop ota_out von fast done irep iota feedback_ota
 xss    vdd_second vss vop von outp outn iss second_stage
 * vop from the drawn input stage to the OTA and second stage, wire estimate
 cvop   vop vss 100f
 
-* calibration
+* calibration and overload
 xcmp   vdd_cmp vss sense vtarget clk cmp_enable decision comparator
+xdet   vdd_cmp vss vop von idet overload overload_detector
 .ends cacmar_blocks

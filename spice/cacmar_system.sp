@@ -7,8 +7,7 @@
 
 .subckt cacmar_system vdd vss sense outp outn iref vtarget clk rst_n
 xchan  vdd vss sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done hold decision cacmar
++ fast cmp_enable done hold decision overload cacmar
 xlogic vdd vss clk rst_n decision overload code4 code3 code2 code1 code0
 + fast cmp_enable done hold search_logic
-roverload overload vss 1meg  $ TEMPORARY until the detector is wired
 .ends cacmar_system
