@@ -41,87 +41,132 @@ C {lab_pin.sym} -80 -50 0 1 {name=l315 lab=nb2}
 C {lab_pin.sym} -80 -80 0 1 {name=l316 lab=vdd}
 T {Short against long divides by about 60,
 about 1.7 nA over the corners.} -60 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 80 0 0 {name=MND L=20 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 50 0 1 {name=l317 lab=nb2}
-C {lab_pin.sym} -320 80 0 0 {name=l318 lab=nb2}
-C {lab_pin.sym} -280 110 0 1 {name=l319 lab=vss}
-C {lab_pin.sym} -280 80 0 1 {name=l320 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -100 80 0 0 {name=MNT L=20 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 50 0 1 {name=l321 lab=tailn}
-C {lab_pin.sym} -120 80 0 0 {name=l322 lab=nb2}
-C {lab_pin.sym} -80 110 0 1 {name=l323 lab=vss}
-C {lab_pin.sym} -80 80 0 1 {name=l324 lab=vss}
-T {normal tail} -60 40 0 0 0.25 0.25 {}
-T {normal mode, about 6 nS into gate} 0 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN3 L=20 W=14 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l325 lab=pn1}
-C {lab_pin.sym} -20 -400 0 0 {name=l326 lab=vop}
-C {lab_pin.sym} 20 -370 0 1 {name=l327 lab=tailn}
-C {lab_pin.sym} 20 -400 0 1 {name=l328 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MN4 L=20 W=14 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -430 0 1 {name=l329 lab=pn2}
-C {lab_pin.sym} 180 -400 0 0 {name=l330 lab=von}
-C {lab_pin.sym} 220 -370 0 1 {name=l331 lab=tailn}
-C {lab_pin.sym} 220 -400 0 1 {name=l332 lab=vss}
-T {280 um2 a side, 0.2 mV sigma} 40 -440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -640 0 0 {name=MNL1[3:0] L=20 W=12 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -670 0 1 {name=l333 lab=vdd}
-C {lab_pin.sym} -20 -640 0 0 {name=l334 lab=pn1}
-C {lab_pin.sym} 20 -610 0 1 {name=l335 lab=pn1}
-C {lab_pin.sym} 20 -640 0 1 {name=l336 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -640 0 0 {name=MNL2[3:0] L=20 W=12 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -670 0 1 {name=l337 lab=vdd}
-C {lab_pin.sym} 180 -640 0 0 {name=l338 lab=pn2}
-C {lab_pin.sym} 220 -610 0 1 {name=l339 lab=pn2}
-C {lab_pin.sym} 220 -640 0 1 {name=l340 lab=vdd}
-T {Four units against the one of M7 and M8,
-so the ratio holds at every corner. A unit
-of 240 um2 keeps each mirror near 0.4 mV.} 40 -700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -760 0 0 {name=M7 L=20 W=12 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -790 0 1 {name=l341 lab=vdd}
-C {lab_pin.sym} 480 -760 0 0 {name=l342 lab=pn1}
-C {lab_pin.sym} 520 -730 0 1 {name=l343 lab=p7}
-C {lab_pin.sym} 520 -760 0 1 {name=l344 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -640 0 0 {name=MC7 L=2 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -670 0 1 {name=l345 lab=p7}
-C {lab_pin.sym} 480 -640 0 0 {name=l346 lab=pn1}
-C {lab_pin.sym} 520 -610 0 1 {name=l347 lab=gate}
-C {lab_pin.sym} 520 -640 0 1 {name=l348 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -760 0 0 {name=M8 L=20 W=12 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -790 0 1 {name=l349 lab=vdd}
-C {lab_pin.sym} 680 -760 0 0 {name=l350 lab=pn2}
-C {lab_pin.sym} 720 -730 0 1 {name=l351 lab=p8}
-C {lab_pin.sym} 720 -760 0 1 {name=l352 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -640 0 0 {name=MC8 L=2 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -670 0 1 {name=l353 lab=p8}
-C {lab_pin.sym} 680 -640 0 0 {name=l354 lab=pn2}
-C {lab_pin.sym} 720 -610 0 1 {name=l355 lab=nd1}
-C {lab_pin.sym} 720 -640 0 1 {name=l356 lab=vdd}
-T {one unit each, about 0.2 nA} 740 -800 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -420 0 0 {name=MC9 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -450 0 1 {name=l357 lab=nd1}
-C {lab_pin.sym} 680 -420 0 0 {name=l358 lab=nd1}
-C {lab_pin.sym} 720 -390 0 1 {name=l359 lab=y9}
-C {lab_pin.sym} 720 -420 0 1 {name=l360 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=M9 L=20 W=14 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -330 0 1 {name=l361 lab=y9}
-C {lab_pin.sym} 680 -300 0 0 {name=l362 lab=nd1}
-C {lab_pin.sym} 720 -270 0 1 {name=l363 lab=vss}
-C {lab_pin.sym} 720 -300 0 1 {name=l364 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -420 0 0 {name=MC10 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -450 0 1 {name=l365 lab=gate}
-C {lab_pin.sym} 480 -420 0 0 {name=l366 lab=nd1}
-C {lab_pin.sym} 520 -390 0 1 {name=l367 lab=y10}
-C {lab_pin.sym} 520 -420 0 1 {name=l368 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M10 L=20 W=14 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 -330 0 1 {name=l369 lab=y10}
-C {lab_pin.sym} 480 -300 0 0 {name=l370 lab=nd1}
-C {lab_pin.sym} 520 -270 0 1 {name=l371 lab=vss}
-C {lab_pin.sym} 520 -300 0 1 {name=l372 lab=vss}
-T {The mirrors are self-cascoded because nd1 sits
-100 to 180 mV below the gate of M1, and the
-drain-voltage pull of the long devices alone
-put 1 to 2 mV into the null.} 740 -360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 80 0 0 {name=MND[5:0] L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 50 0 1 {name=l500 lab=nb2}
+C {lab_pin.sym} -320 80 0 0 {name=l501 lab=nb2}
+C {lab_pin.sym} -280 110 0 1 {name=l502 lab=vss}
+C {lab_pin.sym} -280 80 0 1 {name=l503 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -100 80 0 0 {name=MNC L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 50 0 1 {name=l504 lab=vbp}
+C {lab_pin.sym} -120 80 0 0 {name=l505 lab=nb2}
+C {lab_pin.sym} -80 110 0 1 {name=l506 lab=vss}
+C {lab_pin.sym} -80 80 0 1 {name=l507 lab=vss}
+T {one sixth of the divided
+current, about 0.28 nA} -60 40 0 0 0.25 0.25 {}
+T {normal mode, folded, about 6 nS into gate} 0 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MBP[3:0] L=20 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l508 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l509 lab=vbp}
+C {lab_pin.sym} 20 430 0 1 {name=l510 lab=ybp}
+C {lab_pin.sym} 20 400 0 1 {name=l511 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=MBC L=0.35 W=14 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=l512 lab=ybp}
+C {lab_pin.sym} -20 560 0 0 {name=l513 lab=vbp}
+C {lab_pin.sym} 20 590 0 1 {name=l514 lab=vbp}
+C {lab_pin.sym} 20 560 0 1 {name=l515 lab=vdd}
+T {P unit 12/20: a P unit carries
+about 70 pA at every corner} 40 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MSF[7:0] L=20 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l516 lab=vdd}
+C {lab_pin.sym} 280 400 0 0 {name=l517 lab=vbp}
+C {lab_pin.sym} 320 430 0 1 {name=l518 lab=ysf}
+C {lab_pin.sym} 320 400 0 1 {name=l519 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 560 0 0 {name=MCF L=0.35 W=28 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 530 0 1 {name=l520 lab=ysf}
+C {lab_pin.sym} 280 560 0 0 {name=l521 lab=vbp}
+C {lab_pin.sym} 320 590 0 1 {name=l522 lab=ntf}
+C {lab_pin.sym} 320 560 0 1 {name=l523 lab=vdd}
+T {Tail fed from eight P units,
+so the fold currents and the
+tail share one reference.} 340 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 760 0 0 {name=MCN L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 730 0 1 {name=l524 lab=ntf}
+C {lab_pin.sym} 280 760 0 0 {name=l525 lab=ntf}
+C {lab_pin.sym} 320 790 0 1 {name=l526 lab=ynf}
+C {lab_pin.sym} 320 760 0 1 {name=l527 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=MNF[1:0] L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 890 0 1 {name=l528 lab=ynf}
+C {lab_pin.sym} 280 920 0 0 {name=l529 lab=ntf}
+C {lab_pin.sym} 320 950 0 1 {name=l530 lab=vss}
+C {lab_pin.sym} 320 920 0 1 {name=l531 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 760 0 0 {name=MCT L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 730 0 1 {name=l532 lab=tailn}
+C {lab_pin.sym} 580 760 0 0 {name=l533 lab=ntf}
+C {lab_pin.sym} 620 790 0 1 {name=l534 lab=ynt}
+C {lab_pin.sym} 620 760 0 1 {name=l535 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 920 0 0 {name=MNT[1:0] L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 890 0 1 {name=l536 lab=ynt}
+C {lab_pin.sym} 580 920 0 0 {name=l537 lab=ntf}
+C {lab_pin.sym} 620 950 0 1 {name=l538 lab=vss}
+C {lab_pin.sym} 620 920 0 1 {name=l539 lab=vss}
+T {1:1, N unit 4/20} 640 880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MN3 L=20 W=7 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 730 0 1 {name=l540 lab=xa}
+C {lab_pin.sym} 880 760 0 0 {name=l541 lab=vop}
+C {lab_pin.sym} 920 790 0 1 {name=l542 lab=tailn}
+C {lab_pin.sym} 920 760 0 1 {name=l543 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 760 0 0 {name=MN4 L=20 W=7 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 730 0 1 {name=l544 lab=xb}
+C {lab_pin.sym} 1080 760 0 0 {name=l545 lab=von}
+C {lab_pin.sym} 1120 790 0 1 {name=l546 lab=tailn}
+C {lab_pin.sym} 1120 760 0 1 {name=l547 lab=vss}
+T {140 um2 a side, 0.4 mV sigma} 1140 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 920 0 0 {name=MDX L=20 W=7 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 890 0 1 {name=l548 lab=xa}
+C {lab_pin.sym} 880 920 0 0 {name=l549 lab=vss}
+C {lab_pin.sym} 920 950 0 1 {name=l550 lab=vss}
+C {lab_pin.sym} 920 920 0 1 {name=l551 lab=vss}
+T {Off copy of MN3 on xa. Its drain junction
+matches the leakage of xa to that of xb
+times the mirror ratio, which took
+1.9 mV out of the null at 85 C.} 940 960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MSA[7:0] L=20 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 370 0 1 {name=l552 lab=vdd}
+C {lab_pin.sym} 880 400 0 0 {name=l553 lab=vbp}
+C {lab_pin.sym} 920 430 0 1 {name=l554 lab=xa}
+C {lab_pin.sym} 920 400 0 1 {name=l555 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 560 0 0 {name=MCA L=0.35 W=14 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 530 0 1 {name=l556 lab=xa}
+C {lab_pin.sym} 880 560 0 0 {name=l557 lab=vbp}
+C {lab_pin.sym} 920 590 0 1 {name=l558 lab=nd1}
+C {lab_pin.sym} 920 560 0 1 {name=l559 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 400 0 0 {name=MSB[5:0] L=20 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 370 0 1 {name=l560 lab=vdd}
+C {lab_pin.sym} 1080 400 0 0 {name=l561 lab=vbp}
+C {lab_pin.sym} 1120 430 0 1 {name=l562 lab=xb}
+C {lab_pin.sym} 1120 400 0 1 {name=l563 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 560 0 0 {name=MCB L=0.35 W=7 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 530 0 1 {name=l564 lab=xb}
+C {lab_pin.sym} 1080 560 0 0 {name=l565 lab=vbp}
+C {lab_pin.sym} 1120 590 0 1 {name=l566 lab=gate}
+C {lab_pin.sym} 1120 560 0 1 {name=l567 lab=vdd}
+T {Eight and six units against the tail's eight:
+xa folds 0.28 nA and xb 0.14 nA.} 1140 340 0 0 0.25 0.25 {}
+T {Tops sized to their currents, so every
+P unit sees the same drain voltage.} 1140 600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 760 0 0 {name=MC9 L=0.5 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 730 0 1 {name=l568 lab=nd1}
+C {lab_pin.sym} 1480 760 0 0 {name=l569 lab=nd1}
+C {lab_pin.sym} 1520 790 0 1 {name=l570 lab=y9}
+C {lab_pin.sym} 1520 760 0 1 {name=l571 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 920 0 0 {name=M9[1:0] L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 890 0 1 {name=l572 lab=y9}
+C {lab_pin.sym} 1480 920 0 0 {name=l573 lab=nd1}
+C {lab_pin.sym} 1520 950 0 1 {name=l574 lab=vss}
+C {lab_pin.sym} 1520 920 0 1 {name=l575 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 760 0 0 {name=MC10 L=0.5 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 730 0 1 {name=l576 lab=gate}
+C {lab_pin.sym} 1680 760 0 0 {name=l577 lab=nd1}
+C {lab_pin.sym} 1720 790 0 1 {name=l578 lab=y10}
+C {lab_pin.sym} 1720 760 0 1 {name=l579 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 920 0 0 {name=M10 L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 890 0 1 {name=l580 lab=y10}
+C {lab_pin.sym} 1680 920 0 0 {name=l581 lab=nd1}
+C {lab_pin.sym} 1720 950 0 1 {name=l582 lab=vss}
+C {lab_pin.sym} 1720 920 0 1 {name=l583 lab=vss}
+T {Diode at twice the output current,
+so nd1 sits near 6 kHz and carries a third
+of the signal. xb reaches the gate directly.} 1740 880 0 0 0.25 0.25 {}
 T {fast-settle mode, about 6 uS} 1100 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=MFT L=4 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -150 0 1 {name=l373 lab=ftail}
