@@ -52,7 +52,7 @@ C {lab_pin.sym} -120 80 0 0 {name=l505 lab=nb2}
 C {lab_pin.sym} -80 110 0 1 {name=l506 lab=vss}
 C {lab_pin.sym} -80 80 0 1 {name=l507 lab=vss}
 T {one sixth of the divided
-current, about 0.28 nA} -60 40 0 0 0.25 0.25 {}
+current, about 0.3 nA at tt} -60 40 0 0 0.25 0.25 {}
 T {normal mode, folded, about 6 nS into gate} 0 260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MBP[3:0] L=20 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l508 lab=vdd}
@@ -64,8 +64,8 @@ C {lab_pin.sym} 20 530 0 1 {name=l512 lab=ybp}
 C {lab_pin.sym} -20 560 0 0 {name=l513 lab=vbp}
 C {lab_pin.sym} 20 590 0 1 {name=l514 lab=vbp}
 C {lab_pin.sym} 20 560 0 1 {name=l515 lab=vdd}
-T {P unit 12/20: a P unit carries
-about 70 pA at every corner} 40 330 0 0 0.25 0.25 {}
+T {P unit 12/20, 65 to 95 pA
+over the corners} 40 330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MSF[7:0] L=20 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l516 lab=vdd}
 C {lab_pin.sym} 280 400 0 0 {name=l517 lab=vbp}
@@ -117,9 +117,9 @@ C {lab_pin.sym} 880 920 0 0 {name=l549 lab=vss}
 C {lab_pin.sym} 920 950 0 1 {name=l550 lab=vss}
 C {lab_pin.sym} 920 920 0 1 {name=l551 lab=vss}
 T {Off copy of MN3 on xa. Its drain junction
-matches the leakage of xa to that of xb
-times the mirror ratio, which took
-1.9 mV out of the null at 85 C.} 940 960 0 0 0.25 0.25 {}
+makes xa leak twice as much as xb, the
+ratio of their currents, which halved
+the null at ff_1v98_85.} 940 960 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MSA[7:0] L=20 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l552 lab=vdd}
 C {lab_pin.sym} 880 400 0 0 {name=l553 lab=vbp}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1080 560 0 0 {name=l565 lab=vbp}
 C {lab_pin.sym} 1120 590 0 1 {name=l566 lab=gate}
 C {lab_pin.sym} 1120 560 0 1 {name=l567 lab=vdd}
 T {Eight and six units against the tail's eight:
-xa folds 0.28 nA and xb 0.14 nA.} 1140 340 0 0 0.25 0.25 {}
+xa folds 0.3 nA and xb 0.15 nA at tt.} 1140 340 0 0 0.25 0.25 {}
 T {Tops sized to their currents, so every
 P unit sees the same drain voltage.} 1140 600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 760 0 0 {name=MC9 L=0.5 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -164,9 +164,9 @@ C {lab_pin.sym} 1720 890 0 1 {name=l580 lab=y10}
 C {lab_pin.sym} 1680 920 0 0 {name=l581 lab=nd1}
 C {lab_pin.sym} 1720 950 0 1 {name=l582 lab=vss}
 C {lab_pin.sym} 1720 920 0 1 {name=l583 lab=vss}
-T {Diode at twice the output current,
-so nd1 sits near 6 kHz and carries a third
-of the signal. xb reaches the gate directly.} 1740 880 0 0 0.25 0.25 {}
+T {Diode at twice the output current, so nd1
+(about 2 kHz) carries a third of the signal.
+xb reaches the gate directly.} 1740 880 0 0 0.25 0.25 {}
 T {fast-settle mode, about 6 uS} 1100 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=MFT L=4 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -150 0 1 {name=l373 lab=ftail}

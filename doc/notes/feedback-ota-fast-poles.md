@@ -10,14 +10,14 @@ Loads of 30/4 um at 1.66 uA a side were tried next. At ss_1v62_m20 they sat in m
 
 ## 2 As built
 
-The tail is 2 uA (20/4 um from the core's 0.1 uA units), switched by `fast`. The pair is 40/2 um, the loads M5 and M6 are 70/1.3 um in weak inversion at 1 uA, and the mirrors M11 and M12 are 40/3.6 um (1:5, 0.2 uA). M13 and M14 stay at the current density of M1 (40/0.5 um), so `nf1` sits at the gate voltage and M11 to M14 see equal drains. With the fast path off at power-up, the gate can no longer be pulled to a rail during the supply ramp (note on the servo loop after power-up).
+The tail is 2 uA (20/4 um from the core's 0.1 uA units), switched by `fast`. The pair is 40/2 um, the loads M5 and M6 are 70/1.3 um in weak inversion at 1 uA, and the mirrors M11 and M12 are 40/3.6 um (1:5, 0.2 uA). M13 and M14 stay at the current density of M1 (120/1.5 um, the W/L of 40/0.5 um at nine times its area), so `nf1` sits at the gate voltage and M11 to M14 see equal drains. Their area was raised for the spread of the hand-over residue (note on the spread of the hand-over residue). With the fast path off at power-up, the gate can no longer be pulled to a rail during the supply ramp (note on the servo loop after power-up).
 
 The phase margins below are from `signoff sim signoff/cacmar.toml stability` on the schematic OTA in the channel, core extracted.
 
 | Corner | Fast mode, 20 kOhm | Fast mode, 40 kOhm | Normal mode, 20 kOhm |
 |---|---|---|---|
-| tt_1v80_27 | 90.8 | 63.8 | 70.6 |
-| ss_1v62_m20 | 94.3 | 63.8 | 71.6 |
-| ff_1v98_85 | 88.8 | 64.9 | 69.2 |
+| tt_1v80_27 | 89.4 | 61.3 | 85.9 |
+| ss_1v62_m20 | 92.6 | 61.2 | 86.3 |
+| ff_1v98_85 | 86.8 | 61.6 | 85.2 |
 
-The normal-mode margin fell from about 89 degrees, because the large normal units put poles of a few kilohertz at `pn1`, `pn2` and `nd1`.
+The larger M13 and M14 cost about 4 degrees with the 40 kOhm sensor (63.8 to 64.9 degrees before). The normal-mode margin is back near 86 degrees with the folded normal path (note on normal-path poles and gain peaking).

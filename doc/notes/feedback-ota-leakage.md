@@ -1,6 +1,6 @@
 # Leakage into the gate
 
-The feedback OTA reaches the gate of M1 through two transconductors. The normal one is always on and delivers about 0.2 nA a side, so any current that leaks into the gate in normal mode shifts the servo's null by about 0.17 mV for every picoampere. The fast one runs only while `fast` is high and is then about a thousand times stronger, so its own leakage does not matter while it runs.
+The feedback OTA reaches the gate of M1 through two transconductors. The normal one is always on and delivers 0.13 to 0.17 nA a side at about 6.6 nS, so any current that leaks into the gate in normal mode shifts the servo's null by about 0.15 mV for every picoampere. The fast one runs only while `fast` is high and is then about a thousand times stronger, so its own leakage does not matter while it runs.
 
 ## 1 First cut
 
@@ -12,22 +12,22 @@ The devices that touch the gate in normal mode are listed below.
 
 | Device | Type, W/L (um) | State in normal mode | Role |
 |---|---|---|---|
-| M7, MC7 | pfet_01v8 12/20 under 40/2 | on, about 0.2 nA | normal source, self-cascoded |
-| M10, MC10 | nfet_01v8 14/20 under 20/2 | on, about 0.2 nA | normal sink, self-cascoded |
+| MCB | pfet_01v8 7/0.35, over six 12/20 units (MSB) | on, 0.13 to 0.17 nA | normal source, fold of `xb` |
+| MC10 | nfet_01v8 8/0.5, over one 4/20 unit (M10) | on, 0.13 to 0.17 nA | normal sink, half of the diode M9 |
 | M15 | nfet_01v8 0.42/0.5 | open, gate at vss | fast source switch |
 | M17 | nfet_01v8 0.42/0.5 | open, gate at vss | fast sink switch |
 | M18 | pfet_01v8 0.42/0.15 | on | holds `fsnk` at vdd |
 
-The fast transconductor's tail is a series switch (MFS) driven by `fast`, so its pair, loads and mirrors carry no current in normal mode and its nodes drift toward the rails. M18 holds the far side of M17 at vdd, so the open switch sees a negative gate-source voltage from either side. Both mirror ratios of the normal path are counts of identical units (four units of M5's kind against one of M7's, and 1:1 in the NMOS mirror), so no ratio of unlike devices sets the balance.
+The fast transconductor's tail is a series switch (MFS) driven by `fast`, so its pair, loads and mirrors carry no current in normal mode and its nodes drift toward the rails. M18 holds the far side of M17 at vdd, so the open switch sees a negative gate-source voltage from either side. Both current ratios of the normal path are counts of identical units (eight, six and eight 12/20 PMOS units for the two folds and the tail, two 4/20 NMOS units against one in the sink mirror), so no ratio of unlike devices sets the balance.
 
 ## 3 Measured leakage
 
-A scratch operating point of the OTA alone, with `vop` servoed so that no net current flows into the gate, compares the currents of the normal source and sink at the null. Their difference is the net leakage at the gate from every other device. It is listed below with the resulting shift of the normal null (schematic, no mismatch).
+The nominal nulls and the source current of the normal path at the null are listed below (scratch operating-point bench of the channel, `signoff sim` with the OTA schematic and the core extracted, no mismatch).
 
-| Corner | Normal current (nA) | Net leakage (pA) | Normal null (mV) |
-|---|---|---|---|
-| tt_1v80_27 | 0.20 | 0.0 | 0.29 |
-| ss_1v62_m20 | 0.22 | 0.0 | 0.26 |
-| ff_1v98_85 | 0.17 | 3.5 | 0.69 |
+| Corner | Normal current (nA) | Normal null (mV) |
+|---|---|---|
+| tt_1v80_27 | 0.155 | -0.01 |
+| ss_1v62_m20 | 0.130 | -0.09 |
+| ff_1v98_85 | 0.171 | 0.47 |
 
-At ff_1v98_85 about half of the null comes from this leakage and half from the drain voltages of the mirrors (note on the feedback OTA null).
+A copy of the netlist with every junction area of the OTA set to zero gives -0.14 mV at ff_1v98_85, so about 0.6 mV of the null there comes from junction leakage. Most of it enters through the folds, which do not cancel leakage as a mirror OTA does (note on leakage in the unbalanced fold).
