@@ -149,7 +149,7 @@ array set dac {
     bank_dummies     2
     bank_pitch       1.18
     cell_pitch_x     18.0
-    cell_pitch_y     16.8
+    cell_pitch_y     19.8
     cell_y0          15.5
     switch_dx        8.8
     switch_dy        -1.0
@@ -171,10 +171,11 @@ array set dac {
 }
 
 # Lines of each row channel and of the two base halves, from the devices
-# upwards, and the straps at the left edge. The gate line has a supply line on
-# each side everywhere. The lowest line faces the gate bars of the row below
+# upwards, and the straps at the left edge. The gate line, tail and every code
+# line have a supply line on each side, so a code line that switches does not
+# kick its neighbours. The lowest line faces the gate bars of the row below
 # the channel and the highest those of the row above, so both are supplies.
-set dac(lines)          {vss gate vdd tail code0 code1 code2 code3 code4 vdd}
+set dac(lines)          {vss gate vdd tail vss code0 vdd code1 vss code2 vdd code3 vss code4 vdd}
 set dac(base_lines)     {vss gate vdd tail casc bs}
 set dac(top_base_lines) {vss gate vdd bs}
 set dac(straps)         {vss gate vdd tail code0 code1 code2 code3 code4 bs bd}
