@@ -354,21 +354,8 @@ test sense_span {least and greatest sensor voltage in either order} -body {
 } -result {{243.0 251.5} {243.0 251.5}}
 
 # ----------------------------------------------------------------------------
-# Note on the servo hand-over
+# Sample counts
 # ----------------------------------------------------------------------------
-test hand_over {the note's title and table of offsets are read} -body {
-    set note [datasheet::hand_over_offsets [case servo-hand-over.md]]
-    list [dict get $note title] [dict get $note offsets tt_1v80_27 sigma] [dict get $note offsets ff_1v98_85 samples]
-} -result {{Servo hand-over at done} 30.7 {8.9 -3.4 1.5 6.5}}
-
-test hand_over_missing {a note without the table fails} -body {
-    datasheet::hand_over_offsets "# Servo hand-over at done\n\nNo table.\n"
-} -returnCodes error -result {the note holds no table of output offsets}
-
-test hand_over_garbled {a sample that is no number fails} -body {
-    datasheet::hand_over_offsets [string map {-47.7 n/a} [case servo-hand-over.md]]
-} -returnCodes error -match glob -result {unparsed offset line: | tt_1v80_27 *}
-
 test outside {samples beyond either bound are counted} -body {
     list [datasheet::outside {27.1 -47.7 4.3 4.3} -25 25] [datasheet::outside {8.9 -3.4} -25 25]
 } -result {2 0}

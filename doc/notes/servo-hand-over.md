@@ -6,16 +6,11 @@ In the first cut the channel bench showed 139 to 195 mV at the differential outp
 2. The DAC gate line stepped at `done`. The follower's tail turned off before its output switch opened, so the gate line fell 3.5 mV and `sense` rose 1.2 mV within a microsecond. The follower's offset from the reference node (-11 to +3.7 mV over the corners) then moved the DAC current by up to 1% with the filter's 0.6 ms time constant.
 3. The tone was held. The fast loop tracks the 10 kHz tone, so when `fast` falls at 80.5 us the gate keeps the tone's value at that instant (-0.94 mV at the sensor). With the repaired circuit this alone left +84 mV at ff_1v98_85, and -2.8 mV when the tone was phased to cross zero at the hand-over.
 
-The feedback OTA now has one input pair for both modes, with standard-threshold diode loads. Normal mode divides through a 0.5/20 um PMOS and returns through a 0.5/20 um NMOS sink mirror, whose diode sits within 25 mV of the gate of M1. Fast mode takes twice the diode currents and returns them through NMOS mirrors at the current density of M1, so its drains also sit at the gate voltage. The open switches are 0.42 um wide and the far side of the sink switch is held at vdd. In DC runs of the schematic the nulls are 0.30, 0.14 and 0.40 mV (normal) and -0.07, -0.02 and -0.57 mV (fast) at tt, ss and ff. Series stacks of four and five devices first put the normal-mode diode within 10 mV of the gate, but they made every supply ramp a stiff problem (note on crossed corners), so single devices are used.
+The feedback OTA then got one input pair for both modes with standard-threshold diode loads, the DAC follower was made always on ahead of its filter, and the channel bench phased its tone to cross zero at the hand-over, which took the nominal output offset to 1.2, 5.0 and -0.9 mV at tt, ss and ff. That bench judged its best case, and ten mismatch samples of it gave output offsets with a sigma of 18 to 22 mV, samples 1 and 2 beyond 25 mV at every corner. The spread was the servo's own null, about 2.7 mV sigma at `vop - von`, which no time constant removes. An earlier version of this note said that the servo removes it with its high-pass time constant; it does not, because the servo settles onto its own null.
 
-The DAC follower is always on and sits ahead of the filter, so the gate line settles to the same level before and after `done`. The scratch DAC run showed the sense voltage moving less than 2 uV at `done`. The channel bench phases its tone to cross zero when `fast` falls, so its `out_offset_mv` is the channel's own offset. The held tone is not a fault of the circuit. Any signal present at the hand-over stays on the gate and is removed by the servo with its high-pass time constant, a few milliseconds.
+## Hand-over as built
 
-The spread over mismatch was taken with ten fixed-seed samples of the channel bench at each corner with the 20 kOhm sensor (`signoff sim ... channel --samples 10`, core extracted, other blocks schematic). The output offset 120 to 220 us after `done` is listed below in mV, nominal die first.
+The OTA now has a normal transconductor sized for its null and a separate fast one (note on the feedback OTA null). Two benches judge the hand-over.
 
-| Corner | Nominal | Samples 1 to 10 | Sigma |
-|---|---|---|---|
-| tt_1v80_27 | 1.2 | 27.1, -47.7, 4.3, 4.3, 5.0, -5.3, 19.4, 16.4, 0.3, -7.4 | 20.5 |
-| ss_1v62_m20 | 5.0 | 27.0, -38.9, 8.0, 7.6, 8.5, 0.4, 17.8, 20.4, 1.2, -2.0 | 18.0 |
-| ff_1v98_85 | -0.9 | 28.9, -53.4, 1.5, 6.5, 1.9, -7.9, 19.3, 14.3, -0.7, -8.6 | 22.2 |
-
-Samples 1 and 2 pass 25 mV at every corner. The spread is the random offset of the OTA's input pair and mirrors (10 to 20 um2 each), about 2.5 mV at `vop - von`. Larger devices were tried and dropped, because the capacitance they add at the diode nodes took the fast-mode phase margin with the 40 kOhm sensor from 60 to 45 degrees. The worst sample leaves about 7 mV at the second stage's input, inside its 25 mV linear range, and the servo removes it with its high-pass time constant. The sensor voltage moved by 0.5 to 0.6 mV (sigma) over the same samples. With the single dividers, the drift from the fast-mode null to the normal-mode null, which the output follows over a millisecond after `done`, has a sigma of 2.9 to 3.6 mV at `vop - von` over ten samples (1.5 to 1.7 mV with the stacks).
+1. The `offset` bench starts from the settled fast-settle state with no signal, releases `fast` and raises `done` together as the search does, and reads the output 120 to 220 us later (`out_offset_mv`) and at the normal-mode operating point (`settled_offset_mv`). Its rows hold both within 25 mV at every corner, at three sensors on the nominal die and over ten mismatch samples with the 20 kOhm sensor. The residue 120 to 220 us after `done` is mostly the fast-mode null, the settled offset the normal-mode null (note on the spread of the hand-over residue).
+2. The `channel` bench phases the 1 mV, 10 kHz tone to peak when `fast` falls, the worst case, and prints the output over 200 to 300 us as `held_residue_mv`, a figure with no limit. The fast loop crosses near 0.7 MHz, so it tracks the tone fully and C1 keeps the tone's value at the release: the held residue is the tone's peak times the channel's gain, about 100 mV at the output. It decays with the servo's high-pass time constant, about 0.7 ms (the high-pass corner of about 230 Hz), so it is under 10 mV after about 1.7 ms. Any signal present at the hand-over is held the same way, in proportion to its value at that instant. The same bench prints the largest `vop - von` after `done` (`window_peak_mv`, about 27 mV), which the overload detector must not take for a shock.
