@@ -74,7 +74,8 @@ set half = "$&half"
 * Transient
 * ============================================================================
 save v(vop) v(von) v(overload) i(vmeas_cell) i(vmeas_leg) i(vprobe)
-tran 0.25u 7150u
+* 1 us steps keep the ramps and the tone resolved to well under 0.1 mV
+tran 0.25u 7150u 0 1u
 let dv = 1000 * (v(vop) - v(von))
 
 * ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ module cacmar_model (vdd, vss, sense, outp, outn, iref, vtarget, clk,
     electrical vdd, vss, sense, outp, outn, iref, vtarget, clk;
     electrical code4, code3, code2, code1, code0, fast, cmp_enable, done, hold, decision;
     electrical overload;
-    electrical gate, vop, von, second;
+    electrical gate, vop, von, second, lagged;
 
     // ========================================================================
     // Parameters, from the block benches at one corner
@@ -47,6 +47,7 @@ module cacmar_model (vdd, vss, sense, outp, outn, iref, vtarget, clk,
 
     // servo OTA, normal and fast-settle
     parameter real gm_normal  = 2e-9      from (0:inf);
+    parameter real fota       = 1e9       from (0:inf);
     parameter real gm_fast    = 5e-6      from (0:inf);
     parameter real imax_norm  = 1e-9      from (0:inf);
     parameter real imax_fast  = 2e-6      from (0:inf);
@@ -74,7 +75,7 @@ module cacmar_model (vdd, vss, sense, outp, outn, iref, vtarget, clk,
     parameter real rdecision  = 1e3       from (0:inf);
 
     // overload detector, on |vop - von|
-    parameter real vtrip      = 30e-3     from (0:inf);
+    parameter real vtrip      = 38e-3     from (0:inf);
     parameter real vtrip_edge = 1e-3      from (0:inf);
 
     // logic levels
@@ -143,7 +144,10 @@ module cacmar_model (vdd, vss, sense, outp, outn, iref, vtarget, clk,
         fast_on  = level(V(fast, vss), supply / 2, vswitch);
         gm_ota   = gm_normal + (gm_fast - gm_normal) * fast_on;
         imax_ota = imax_norm + (imax_fast - imax_norm) * fast_on;
-        error    = V(vop, von) - vos_ota;
+        // the normal path lags with one pole at fota, the fast path not
+        I(lagged, vss) <+ V(lagged, vss) - (V(vop, von) - vos_ota);
+        I(lagged, vss) <+ ddt(V(lagged, vss) / (`M_TWO_PI * fota));
+        error    = V(vop, von) - vos_ota + (1 - fast_on) * (V(lagged, vss) - V(vop, von) + vos_ota);
         iota     = imax_ota * tanh(gm_ota * error / imax_ota);
         I(gate, vss) <+ -iota;
         I(gate, vss) <+ white_noise(inota * inota, "servo_white");

@@ -148,6 +148,14 @@ proc model_bench::weaker {high low} {
     return [expr {min($high, $low)}]
 }
 
+# Half width of the overload window in volts, from its trip points in mV.
+proc model_bench::window {high_mv low_mv} {
+    if {$high_mv <= 0 || $low_mv >= 0} {
+        error "trip points $high_mv and $low_mv mV do not bracket zero"
+    }
+    return [expr {($high_mv - $low_mv) / 2e3}]
+}
+
 proc model_bench::gain_error {model_db transistor_db} {
     return [expr {abs($model_db - $transistor_db)}]
 }
@@ -155,13 +163,14 @@ proc model_bench::gain_error {model_db transistor_db} {
 # ----------------------------------------------------------------------------
 # Model parameters from the block figures
 # ----------------------------------------------------------------------------
-proc model_bench::parameters {dac input ota second curve} {
+proc model_bench::parameters {dac input ota second curve detector} {
     require $dac {ibase istep vref_drop cdac} "the DAC bench"
     require $input {vg0 vop0 vos_ota a1_10k a1_1k a1_100k cin c1 f1 en_1k en_10k en_100k
         von_1k von_10k von_100k rout1 gm1_2} "the input stage bench"
-    require $ota {gm_normal gm_fast imax_high_normal imax_low_normal imax_high_fast
+    require $ota {gm_normal gm_fast fota imax_high_normal imax_low_normal imax_high_fast
         imax_low_fast von0 fvon inota_1k inota_10k inota_100k} "the OTA bench"
     require $second {a2 f2 vcm2} "the second stage bench"
+    require $detector {trip_high_mv trip_low_mv} "the overload detector bench"
 
     set rout1 [dict get $input rout1]
     set a1 [dict get $input a1_10k]
@@ -202,6 +211,7 @@ proc model_bench::parameters {dac input ota second curve} {
         fcorner    $fcorner \
         gm_normal  [dict get $ota gm_normal] \
         gm_fast    [dict get $ota gm_fast] \
+        fota       [dict get $ota fota] \
         imax_norm  [weaker [dict get $ota imax_high_normal] [dict get $ota imax_low_normal]] \
         imax_fast  [weaker [dict get $ota imax_high_fast] [dict get $ota imax_low_fast]] \
         vos_ota    [dict get $input vos_ota] \
@@ -214,7 +224,8 @@ proc model_bench::parameters {dac input ota second curve} {
         a2         $a2 \
         vsat2      $vsat2 \
         f2         [dict get $second f2] \
-        vcm2       [dict get $second vcm2]]
+        vcm2       [dict get $second vcm2] \
+        vtrip      [window [dict get $detector trip_high_mv] [dict get $detector trip_low_mv]]]
 }
 
 proc model_bench::model_card {parameters} {
@@ -290,9 +301,11 @@ proc model_bench::run {root header netlist folder} {
         [dict create vg0 [dict get $input vg0] von0 [dict get $input von0]]] $folder]
     set second [simulate second_stage [deck $template(second_stage) $header $netlist $root \
         [dict create von0 [dict get $input von0]]] $folder]
+    set detector [simulate overload_detector [deck [fileutil::cat \
+        [file join $root benches overload_detector.sp]] $header $netlist $root] $folder]
 
     set curve [read_curve [file join $folder second_stage_curve.data]]
-    set parameters [parameters $dac $input $ota $second $curve]
+    set parameters [parameters $dac $input $ota $second $curve $detector]
     fileutil::writeFile [file join $folder cacmar_model.sp] [model_card $parameters]
 
     # the same bench around the transistors and around the model

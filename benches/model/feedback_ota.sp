@@ -57,6 +57,18 @@ foreach fastrun 0 1
   let gm = real(i(vout))
   echo "gm_$mode = $&gm"
 
+  * lag of the normal path at 1 kHz, as one pole
+  if $fastrun = 0
+    ac lin 1 1k 1k
+    let lag = -cph(i(vout))
+    if lag > 1e-3
+      let fota = 1e3 / tan(lag)
+    else
+      let fota = 1e9
+    end
+    echo "fota = $&fota"
+  end
+
   * current limit, 200 mV either side
   alter vop dc = $von_level + 0.2
   op

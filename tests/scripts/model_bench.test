@@ -85,6 +85,14 @@ test curve_falling {an input that does not rise fails} -body {
     model_bench::read_curve [case_path curve_falling.data]
 } -returnCodes error -match glob -result {the input does not rise at line 3 of *}
 
+test window_known {the half width of a window of +38 and -36 mV} -body {
+    format %.4f [model_bench::window 38.0 -36.0]
+} -result 0.0370
+
+test window_swapped {trip points given the wrong way round fail} -body {
+    model_bench::window -36.0 38.0
+} -returnCodes error -result {trip points -36.0 and 38.0 mV do not bracket zero}
+
 test unfiltered_known {one pole at its corner takes 3 dB} -body {
     format %.4f [model_bench::unfiltered 1.0 300 300]
 } -result 1.4142
@@ -151,7 +159,7 @@ test simulate_known {a deck's echo comes back as a figure} -setup {
 } -result 0.75
 
 test missing_figure {a block figure that is missing stops the parameters} -body {
-    model_bench::parameters {ibase 4e-6 istep 0.75e-6 vref_drop 1.2} {} {} {} {}
+    model_bench::parameters {ibase 4e-6 istep 0.75e-6 vref_drop 1.2} {} {} {} {} {}
 } -returnCodes error -result {the DAC bench printed no cdac}
 
 cleanupTests

@@ -2,7 +2,7 @@
 
 ## 1 Model
 
-`model/cacmar.va` is a Verilog-A model of the channel with the ports of the `cacmar` subcircuit, so a bench can put it in place of the transistors. It is compiled with OpenVAF (`make build` writes `build/model/cacmar.osdi`) and is continuous in time. The code, `fast`, `cmp_enable` and the supply enter as voltages through smooth steps of 20 mV width about mid-supply, and the comparator's decision is a steep function of `sense - vtarget`. The model has no clocked or event-driven part.
+`model/cacmar.va` is a Verilog-A model of the channel with the ports of the `cacmar` subcircuit, `hold` and `overload` included, so a bench can put it in place of the transistors. It is compiled with OpenVAF (`make build` writes `build/model/cacmar.osdi`) and is continuous in time. The code, `fast`, `cmp_enable` and the supply enter as voltages through smooth steps of 20 mV width about mid-supply, and the comparator's decision is a steep function of `sense - vtarget`. The model has no clocked or event-driven part.
 
 The equations follow the signal from the sensor to the output:
 
@@ -11,10 +11,11 @@ The equations follow the signal from the sensor to the output:
 | Bias DAC | I(sense) = (ibase + istep code) V(vdd, iref) / vref_drop, with cdac + cbottom on `sense` |
 | Coupling | c1 from `sense` to the gate, cin from the gate to ground |
 | Input stage | i = gm1 vslope (exp(vg / vslope) - 1), vslope = gm1 / (2 gm1_2), vg = V(gate) - vg0, into rout1 and cout1 about vop0 |
-| Servo OTA | i(gate) = imax tanh(gm (vop - von - vos_ota) / imax), gm and imax blended from normal to fast-settle by `fast` |
+| Servo OTA | i(gate) = imax tanh(gm (vop - von - vos_ota) / imax), gm and imax blended from normal to fast-settle by `fast`, the normal path's input delayed by one pole at fota |
 | Replica | von = von0 through a one-pole filter at fvon |
 | Second stage | vout = -vsat2 tanh(a2 (vop - von) / vsat2) through one pole at f2, about vcm2 |
 | Comparator | decision = vdd level(cmp_enable) level(sense - vtarget - voff), of width vsteep |
+| Overload detector | overload = vdd level(abs(vop - von) - vtrip), of width vtrip_edge |
 
 The model has three noise sources. The gate carries a white and flicker voltage noise (enw, fcorner) as a current gm1 en into `vop`. The servo puts a white and flicker current (inota, fcorner_ota) on the gate. The replica carries a white and flicker voltage (envon, fcorner_von) ahead of its filter, which reaches the second stage against `vop` and dominates the input noise below about 2 kHz.
 
@@ -26,14 +27,15 @@ Every parameter comes from a block testbench that the model bench (`scripts/mode
 |---|---|---|
 | `benches/model/dac.sp` | `bias_dac` with `sense` held at 250 mV | ibase, istep (codes 0 and 31), vref_drop, cdac |
 | `benches/model/input_stage.sp` | bias core, input stage, servo, second stage, C1, fed from a 1 Ohm source | vg0, vop0, vos_ota, c1 and cin at 10 kHz, gm1 = A1(10 kHz) / rout1, cout1 from the stage's -3 dB point, gm1_2 from the transfer of an open-loop copy at the servoed gate voltage +-10 mV, replica and gate noise |
-| `benches/model/feedback_ota.sp` | bias core, OTA with `vop` on the replica and the gate held at vg0 | gm_normal, gm_fast at 10 Hz, imax of each mode (the smaller of +-200 mV), von0, fvon, inota |
-| `benches/model/second_stage.sp` | bias core, second stage with 1 pF loads | a2 and f2, vsat2 from the mean swing at +-60 mV, vcm2 |
+| `benches/model/feedback_ota.sp` | bias core, OTA with `vop` on the replica and the gate held at vg0 | gm_normal, gm_fast at 10 Hz, fota from the normal path's phase at 1 kHz, imax of each mode (the smaller of +-200 mV), von0, fvon, inota |
+| `benches/model/second_stage.sp` | bias core, second stage with 1 pF loads | a2 and f2, vsat2 by least squares over the transfer from -300 to +300 mV, vcm2 |
+| `benches/overload_detector.sp` | bias core, overload detector (the block's own testbench) | vtrip, half the distance between the two trip points |
 
 The gate noise is what remains of the input stage bench's output noise, referred to the gate at 10 kHz and 100 kHz, once the replica's part (its own noise over A1) and the servo's part (its current on C1 and cin) are taken off. The replica's noise is fitted at 1 kHz and 10 kHz, and the servo's at 1 kHz and 100 kHz. The comparator's offset voff is a parameter of the logic testbench and is 0 in the model bench, which sets no comparator parameter.
 
 ## 3 Agreement with the transistors
 
-The model bench runs `benches/model/channel.sp` twice, with the transistor channel and with the model, each with the 20 kOhm sensor at code 11 and a tone in series with the sensor, and prints the difference of the gains at 10 kHz as `gain_error` for the specification's 0.5 dB limit. Runs of the model bench by `signoff sim` at each corner, on the sources of the commit that adds the model (transistor channel with the core extracted), gave the figures in the table below.
+The model bench runs `benches/model/channel.sp` twice, with the transistor channel and with the model, each with the 20 kOhm sensor at code 11 and a tone in series with the sensor, and prints the difference of the gains at 10 kHz as `gain_error` for the specification's 0.5 dB limit, and at 1 kHz and 150 kHz as `gain_error_1k` and `gain_error_150k` for the project's rows model_gain_1k and model_gain_150k, held to the same limit at every corner. Runs of the model bench by `signoff sim` at each corner, on the sources of the commit that adds the model (transistor channel with the core extracted), gave the figures in the table below.
 
 | Corner | Transistors | Model | Error |
 |---|---|---|---|
