@@ -4,7 +4,8 @@ Cacmar calibration: DAC, sensor, comparator and logic on the loaded sense node
 * ----------------------------------------------------------------------------
 * The search runs with the DAC, the comparator and its logic, and sense
 * carries C1 with the input stage and the OTA on its far plate, as in use.
-* The overload detector, which the search reads, watches the input stage.
+* The search ignores the overload detector during the trials and the settle
+* count, so the bench holds its input low instead.
 * The second stage, which nothing here reaches, is left out. The sensor
 * voltage is read just after done, because the gate slewing back in fast
 * mode draws current through C1 and lifts sense until then.
@@ -41,18 +42,18 @@ vtone  tone 0 sin(0 1m 10k)
 xdac   vdd 0 iref done hold code4 code3 code2 code1 code0 sense bias_dac
 xc1    gate sense sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=40 m=40
 cbot   sense 0 1.2p
-xbias  vdd 0 irep iota iss vcasn idet bias_core
+xbias  vdd 0 irep iota iss vcasn vdd bias_core
 xin    vdd 0 gate vcasn vop input_stage
 xota   vdd 0 vop gate von fast done irep iota feedback_ota
 cvop   vop 0 100f
 xcmp   vdd 0 sense vtarget clk cmp_enable decision comparator
-xdet   vdd 0 vop von idet overload overload_detector
+roverload overload 0 1meg
 xlogic vdd 0 clk rst_n decision overload code4 code3 code2 code1 code0
 + fast cmp_enable done hold search_logic
 
 .control
 save v(vdd) v(sense) v(tone) v(code4) v(code3) v(code2) v(code1) v(code0) v(done)
-tran 20n 84u 0 200n
+tran 20n 84u 0 1u
 
 let half = v(vdd)[0] / 2
 meas tran t_done when v(done) = half rise = 1
