@@ -44,7 +44,7 @@ vc0    code0 0 {bit0 * vdd}
 * Channel, with an ammeter between C1 and the gate
 * ----------------------------------------------------------------------------
 xchan  vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done hold decision overload gate c1_top gate cacmar_core
++ fast cmp_enable done hold decision overload gate c1_top gate vbr vbr cacmar_core
 vcin   c1_top gate dc 0
 cloadp outp 0 1p
 cloadn outn 0 1p

@@ -44,7 +44,7 @@ xc1    gate sense sky130_fd_pr__cap_mim_m3_1 w=30 l=25 mult=40 m=40
 cbot   sense 0 1.2p
 xbias  vdd 0 irep iota iss vcasn vdd bias_core
 xin    vdd 0 gate vcasn vop input_stage
-xota   vdd 0 vop gate von fast done irep iota feedback_ota
+xota   vdd 0 vop gate von fast done irep iota vbr vbr cmp_enable feedback_ota
 cvop   vop 0 100f
 xcmp   vdd 0 sense vtarget clk cmp_enable decision comparator
 roverload overload 0 1meg

@@ -24,7 +24,7 @@ Rfast   fast_src fast     1k
 Vstage  vdd      vdd_in   0
 xbias   vdd 0 irep iota iss vcasn vdd                bias_core
 xin     vdd_in 0 gate vcasn vop                      input_stage
-xota    vdd 0 vop c1_top von fast done irep iota     feedback_ota
+xota    vdd 0 vop c1_top von fast done irep iota vbr vbr 0 feedback_ota
 xss     vdd 0 vop von outp outn iss                  second_stage
 Cloadp  outp     0        1p
 Cloadn  outn     0        1p

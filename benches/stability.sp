@@ -38,7 +38,8 @@ vc0    code0 0 {vdd}
 * Channel with the loop probe between the OTA and the gate
 * ----------------------------------------------------------------------------
 xchan  vdd 0 sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done hold decision overload ota_out gate gate cacmar_core
++ fast cmp_enable done hold decision overload ota_out gate gate vbr vbr
++ cacmar_core
 cloadp outp 0 1p
 cloadn outn 0 1p
 

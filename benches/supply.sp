@@ -65,7 +65,7 @@ rc0    code0_src code0 1k
 * ----------------------------------------------------------------------------
 xchan  vdd_dac vdd_ota vdd_input vdd_second vdd_bias vdd_cmp 0
 + sense outp outn iref vtarget clk code4 code3 code2 code1 code0
-+ fast cmp_enable done hold decision overload gate gate gate cacmar_blocks
++ fast cmp_enable done hold decision overload gate gate gate vbr vbr cacmar_blocks
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -4,7 +4,7 @@ Design review
 1 Scope
 -------
 
-The plan of the channel was reviewed before design by reviewers who had no part in it and worked from the specification, the plan and the locked limits alone. They worked concrete cases by hand and reported only faults with a failing case. A second reading of the plan added one case on power-up. The first cut was then read as at a design review (section 3), and the changes made for it were reviewed once more, by a reviewer who had no part in them, before the core was drawn (section 4). The landed channel was read again (section 7), the plan for the work beyond the specification was reviewed before it was built (section 8), and the changes made for both were reviewed once by a reviewer who had no part in them (section 9). Each finding names the test or run of this project that covers it. Figures in section 2 are from the schematic with estimated wire loads. Figures in sections 3 and 4 are from the schematic, in the scratch and bench runs named, unless they say extracted.
+The plan of the channel was reviewed before design by reviewers who had no part in it and worked from the specification, the plan and the locked limits alone. They worked concrete cases by hand and reported only faults with a failing case. A second reading of the plan added one case on power-up. The first cut was then read as at a design review (section 3), and the changes made for it were reviewed once more, by a reviewer who had no part in them, before the core was drawn (section 4). The landed channel was read again (section 7), the plan for the work beyond the specification was reviewed before it was built (section 8), and the repair of the servo's bias after power-up was reviewed once before it was built, by a reviewer who had no part in it (section 9). Each finding names the test or run of this project that covers it. Figures in section 2 are from the schematic with estimated wire loads. Figures in sections 3 and 4 are from the schematic, in the scratch and bench runs named, unless they say extracted.
 
 2 Findings
 ----------
@@ -303,3 +303,40 @@ Section 9 of the plan was reviewed once before it was built. Its findings are co
      - The plate repair alone left 12.7 to 21.9 mV/V at 100 kHz.
      - Budgets of 2 mV/V at 10 kHz and 10 mV/V at 100 kHz; the bench prints each block's share. The cascode reference was not the cause: holding `casc` or `iref` to `vdd` with an ideal 20 pF moved the DAC's output current by under 3%, while the resistor bodies moved it thirtyfold (note on the kick plates).
      - Rows supply_rejection_10k and supply_rejection_100k at every corner with 10 and 40 kOhm.
+
+9 Review of the servo bias repair
+---------------------------------
+
+The repair described in the note on the normal-path bias after power-up was reviewed once before it was built, by a reviewer who had no part in it and worked from the specification, the plan and the changed netlist, with scratch benches at the worst corner. The fault it repairs and the reviewer's findings are listed in the table below. Figures are from `signoff sim` with the OTA as a schematic and the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - B1
+     - high
+     - After a 10 us supply ramp the normal path's P-unit gate line settled in 20 to 40 ms, and the trials collapsed the fold `xb` for 300 us, so the output drifted by up to 82.5 mV after `done` (ff_1v98_85, 10 kOhm).
+     - The line is driven by a follower in a loop, the mirrors are faster, and the normal pair sees `von` until `done`.
+     - Rows powerup_excursion and servo_bias_reset at every corner.
+   * - B2
+     - medium
+     - The first input switches of the normal pair were lvt PMOS. At ff a -200 mV step at `sense` takes `vop` to 1.96 V, the open switch carries about 0.1 uA into `von`, and the output error reaches -64 mV and is still -30.7 mV 1.6 ms later.
+     - pfet_01v8 switches of 1/0.5 um, whose off current at ff is under 1 pA.
+     - The reviewer's run of the same step with the fix (1.2 mV on `von`, late error -7.5 to +8.9 mV). No row of the project steps `sense` by more than 50 mV.
+   * - B3
+     - medium
+     - The benches of the whole channel start from an operating point in which the search's outputs are all low, so the normal pair sees `von` on both inputs and the servo is open. With the lvt switches `irep` sat 47 mV off, the output drifted to -37.4 mV, and row recovery at ff_1v98_85 with 40 kOhm passed only because its window closed at 350 us.
+     - B2's switches remove the leak. The switches take `von` only while the search runs (`fast` or `cmp_enable` high with `done` low), so at the DC start, where the search's outputs are all low, the pair sees `vop` and the servo is closed as before. Without this the `channel` bench at ss_1v62_m20 with 20 kOhm started with `vop` at a rail and ran an overload sequence at `done` (row overload_quiet). Row recovery reads the glitch at the end of the settle count (about 23 mV, the same with the landed OTA) against a level 3 mV on its other side.
+     - Rows overload_quiet and recovery at every corner (recovery 69 us at ff_1v98_85 with 40 kOhm, against at most 200 us).
+   * - B4
+     - low
+     - The bias loop had no stability bench. With `done` low the follower carries the 14 pF line, and the margin at ff was 45.6 deg, 41.5 to 49.3 deg over ten samples.
+     - 200 fF on the reference drain and 0.2 uA in the follower: 71.3 deg at ff, 69.7 to 72.8 deg over ten samples.
+     - Row bias_loop_phase_margin on the `bias_loop` bench, ten samples at every corner, at least 45 deg.
+
+The reviewer found no fault in the operating points and headroom at the three corners (reference drain voltage 0.21 to 0.33 V with the follower in its own p-well, which the reference needs), the start-up after 10 us and 1 ms ramps with ten samples at ss, a second reset 100 us long after calibration, the charge that the line's bypass leaves at `done`, supply rejection, the servo's margins, noise at ff, the output offset with mismatch, and the whole channel at tt and ff. The extracted OTA was not run, because the OTA is not drawn yet.

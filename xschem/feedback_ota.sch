@@ -16,6 +16,11 @@ C {ipin.sym} -360 -620 0 0 {name=p7 lab=fast}
 C {ipin.sym} -360 -580 0 0 {name=p8 lab=done}
 C {iopin.sym} -360 -540 0 0 {name=p9 lab=irep}
 C {iopin.sym} -360 -500 0 0 {name=p10 lab=iota}
+C {opin.sym} -360 -460 0 0 {name=p11 lab=vbr}
+C {ipin.sym} -360 -420 0 0 {name=p12 lab=vbr_follower}
+C {ipin.sym} -360 -380 0 0 {name=p13 lab=cmp_enable}
+T {vbr and vbr_follower are joined one level up;
+the stability bench opens the bias loop there} -560 -400 0 0 0.25 0.25 {}
 T {bias from the core} -400 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -400 0 0 {name=MB[4:0] L=4 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -430 0 1 {name=l301 lab=iota}
@@ -41,31 +46,27 @@ C {lab_pin.sym} -80 -50 0 1 {name=l315 lab=nb2}
 C {lab_pin.sym} -80 -80 0 1 {name=l316 lab=vdd}
 T {Short against long divides by about 60,
 about 1.7 nA over the corners.} -60 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 80 0 0 {name=MND[5:0] L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 80 0 0 {name=MND[5:0] L=5 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 50 0 1 {name=l500 lab=nb2}
 C {lab_pin.sym} -320 80 0 0 {name=l501 lab=nb2}
 C {lab_pin.sym} -280 110 0 1 {name=l502 lab=vss}
 C {lab_pin.sym} -280 80 0 1 {name=l503 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -100 80 0 0 {name=MNC L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 50 0 1 {name=l504 lab=vbp}
+C {sky130_fd_pr/nfet_01v8.sym} -100 80 0 0 {name=MNC L=5 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 50 0 1 {name=l504 lab=vbr}
 C {lab_pin.sym} -120 80 0 0 {name=l505 lab=nb2}
 C {lab_pin.sym} -80 110 0 1 {name=l506 lab=vss}
 C {lab_pin.sym} -80 80 0 1 {name=l507 lab=vss}
-T {one sixth of the divided
-current, about 0.3 nA at tt} -60 40 0 0 0.25 0.25 {}
+T {one sixth of the divided current, about
+0.3 nA at tt; 1/5 units settle nb2 in 30 us} -60 40 0 0 0.25 0.25 {}
 T {normal mode, folded, about 6 nS into gate} 0 260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MBP[3:0] L=20 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MBP[3:0] L=10 W=6 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l508 lab=vdd}
-C {lab_pin.sym} -20 400 0 0 {name=l509 lab=vbp}
-C {lab_pin.sym} 20 430 0 1 {name=l510 lab=ybp}
+C {lab_pin.sym} -20 400 0 0 {name=l509 lab=vbm}
+C {lab_pin.sym} 20 430 0 1 {name=l510 lab=vbr}
 C {lab_pin.sym} 20 400 0 1 {name=l511 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=MBC L=0.35 W=14 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 530 0 1 {name=l512 lab=ybp}
-C {lab_pin.sym} -20 560 0 0 {name=l513 lab=vbp}
-C {lab_pin.sym} 20 590 0 1 {name=l514 lab=vbp}
-C {lab_pin.sym} 20 560 0 1 {name=l515 lab=vdd}
-T {P unit 12/20, 65 to 95 pA
-over the corners} 40 330 0 0 0.25 0.25 {}
+T {Reference: the W/L of the 12/20 P unit
+on a quarter of its area, so a quarter
+of its gate-drain charge reaches vbr} 40 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MSF[7:0] L=20 W=12 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l516 lab=vdd}
 C {lab_pin.sym} 280 400 0 0 {name=l517 lab=vbp}
@@ -84,7 +85,7 @@ C {lab_pin.sym} 320 730 0 1 {name=l524 lab=ntf}
 C {lab_pin.sym} 280 760 0 0 {name=l525 lab=ntf}
 C {lab_pin.sym} 320 790 0 1 {name=l526 lab=ynf}
 C {lab_pin.sym} 320 760 0 1 {name=l527 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=MNF[1:0] L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 920 0 0 {name=MNF[1:0] L=15 W=3 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 890 0 1 {name=l528 lab=ynf}
 C {lab_pin.sym} 280 920 0 0 {name=l529 lab=ntf}
 C {lab_pin.sym} 320 950 0 1 {name=l530 lab=vss}
@@ -94,15 +95,15 @@ C {lab_pin.sym} 620 730 0 1 {name=l532 lab=tailn}
 C {lab_pin.sym} 580 760 0 0 {name=l533 lab=ntf}
 C {lab_pin.sym} 620 790 0 1 {name=l534 lab=ynt}
 C {lab_pin.sym} 620 760 0 1 {name=l535 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 920 0 0 {name=MNT[1:0] L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 920 0 0 {name=MNT[1:0] L=15 W=3 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 890 0 1 {name=l536 lab=ynt}
 C {lab_pin.sym} 580 920 0 0 {name=l537 lab=ntf}
 C {lab_pin.sym} 620 950 0 1 {name=l538 lab=vss}
 C {lab_pin.sym} 620 920 0 1 {name=l539 lab=vss}
-T {1:1, N unit 4/20} 640 880 0 0 0.25 0.25 {}
+T {1:1, N unit 3/15} 640 880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 760 0 0 {name=MN3 L=20 W=7 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 730 0 1 {name=l540 lab=xa}
-C {lab_pin.sym} 880 760 0 0 {name=l541 lab=vop}
+C {lab_pin.sym} 880 760 0 0 {name=l541 lab=vin}
 C {lab_pin.sym} 920 790 0 1 {name=l542 lab=tailn}
 C {lab_pin.sym} 920 760 0 1 {name=l543 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 760 0 0 {name=MN4 L=20 W=7 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -149,7 +150,7 @@ C {lab_pin.sym} 1520 730 0 1 {name=l568 lab=nd1}
 C {lab_pin.sym} 1480 760 0 0 {name=l569 lab=nd1}
 C {lab_pin.sym} 1520 790 0 1 {name=l570 lab=y9}
 C {lab_pin.sym} 1520 760 0 1 {name=l571 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 920 0 0 {name=M9[1:0] L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 920 0 0 {name=M9[1:0] L=15 W=3 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 890 0 1 {name=l572 lab=y9}
 C {lab_pin.sym} 1480 920 0 0 {name=l573 lab=nd1}
 C {lab_pin.sym} 1520 950 0 1 {name=l574 lab=vss}
@@ -159,7 +160,7 @@ C {lab_pin.sym} 1720 730 0 1 {name=l576 lab=gate}
 C {lab_pin.sym} 1680 760 0 0 {name=l577 lab=nd1}
 C {lab_pin.sym} 1720 790 0 1 {name=l578 lab=y10}
 C {lab_pin.sym} 1720 760 0 1 {name=l579 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 920 0 0 {name=M10 L=20 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 920 0 0 {name=M10 L=15 W=3 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 890 0 1 {name=l580 lab=y10}
 C {lab_pin.sym} 1680 920 0 0 {name=l581 lab=nd1}
 C {lab_pin.sym} 1720 950 0 1 {name=l582 lab=vss}
@@ -355,3 +356,133 @@ C {lab_pin.sym} 3480 -250 0 0 {name=l194 lab=done}
 C {lab_pin.sym} 3520 -280 0 1 {name=l195 lab=irep}
 C {lab_pin.sym} 3520 -250 0 1 {name=l196 lab=vdd}
 T {bypass until done: lvt for 1.1 V at ss} 3540 -290 0 0 0.25 0.25 {}
+T {buffered line of the P units} -900 260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 400 0 0 {name=MFL L=0.5 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -280 370 0 1 {name=l901 lab=vdd}
+C {lab_pin.sym} -320 400 0 0 {name=l902 lab=vbr_follower}
+C {lab_pin.sym} -280 430 0 1 {name=l903 lab=vbm}
+C {lab_pin.sym} -280 400 0 1 {name=l904 lab=vbm}
+T {Follower into the line, p-well on its
+source: vbr sits 0.2 to 0.3 V under vdd} -260 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 560 0 0 {name=MSS L=4 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 530 0 1 {name=l905 lab=vbm}
+C {lab_pin.sym} -320 560 0 0 {name=l906 lab=iota}
+C {lab_pin.sym} -280 590 0 1 {name=l907 lab=vss}
+C {lab_pin.sym} -280 560 0 1 {name=l908 lab=vss}
+T {0.2 uA: the line falls at 14 mV/us and
+its pole sits well above the loop's crossover} -260 600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 400 0 0 {name=XCD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} -500 370 0 1 {name=l909 lab=vbr}
+C {lab_pin.sym} -500 430 0 1 {name=l910 lab=vdd}
+T {200 fF to vdd: four times the reference's
+gate-drain charge on vbr, for 70 deg of margin,
+and vbr starts above its operating point} -720 460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 760 0 0 {name=MBY L=0.35 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -280 730 0 1 {name=l911 lab=vbm}
+C {lab_pin.sym} -320 760 0 0 {name=l912 lab=done}
+C {lab_pin.sym} -280 790 0 1 {name=l913 lab=vbp}
+C {lab_pin.sym} -280 760 0 1 {name=l914 lab=vdd}
+T {bypass until done} -260 800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -900 940 0 0 {name=RB0 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -900 910 0 1 {name=l915 lab=vbm}
+C {lab_pin.sym} -900 970 0 1 {name=l916 lab=bf1}
+C {lab_pin.sym} -920 940 0 0 {name=l917 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -780 940 0 0 {name=RB1 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -780 910 0 1 {name=l918 lab=bf1}
+C {lab_pin.sym} -780 970 0 1 {name=l919 lab=bf2}
+C {lab_pin.sym} -800 940 0 0 {name=l920 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -660 940 0 0 {name=RB2 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -660 910 0 1 {name=l921 lab=bf2}
+C {lab_pin.sym} -660 970 0 1 {name=l922 lab=bf3}
+C {lab_pin.sym} -680 940 0 0 {name=l923 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -540 940 0 0 {name=RB3 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -540 910 0 1 {name=l924 lab=bf3}
+C {lab_pin.sym} -540 970 0 1 {name=l925 lab=bf4}
+C {lab_pin.sym} -560 940 0 0 {name=l926 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -420 940 0 0 {name=RB4 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -420 910 0 1 {name=l927 lab=bf4}
+C {lab_pin.sym} -420 970 0 1 {name=l928 lab=bf5}
+C {lab_pin.sym} -440 940 0 0 {name=l929 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -300 940 0 0 {name=RB5 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -300 910 0 1 {name=l930 lab=bf5}
+C {lab_pin.sym} -300 970 0 1 {name=l931 lab=bf6}
+C {lab_pin.sym} -320 940 0 0 {name=l932 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -180 940 0 0 {name=RB6 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -180 910 0 1 {name=l933 lab=bf6}
+C {lab_pin.sym} -180 970 0 1 {name=l934 lab=bf7}
+C {lab_pin.sym} -200 940 0 0 {name=l935 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -60 940 0 0 {name=RB7 W=0.35 L=1077 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -60 910 0 1 {name=l936 lab=bf7}
+C {lab_pin.sym} -60 970 0 1 {name=l937 lab=vbp}
+C {lab_pin.sym} -80 940 0 0 {name=l938 lab=vdd}
+T {8 MOhm with the 14 pF line after done: 1.4 kHz,
+so the loop noise stays off the P units. Bodies on vdd.} -900 1000 0 0 0.25 0.25 {}
+T {normal pair input} 800 1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1170 0 1 {name=l939 lab=vop}
+C {lab_pin.sym} 880 1200 0 0 {name=l940 lab=isolate}
+C {lab_pin.sym} 920 1230 0 1 {name=l941 lab=vin}
+C {lab_pin.sym} 920 1200 0 1 {name=l942 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1200 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 1 {name=l943 lab=von}
+C {lab_pin.sym} 1080 1200 0 0 {name=l944 lab=connect}
+C {lab_pin.sym} 1120 1230 0 1 {name=l945 lab=vin}
+C {lab_pin.sym} 1120 1200 0 1 {name=l946 lab=vdd}
+T {vin is von while the search runs, so the trials
+and the settle count leave the folds at their
+operating point. Standard threshold: an lvt switch leaks
+0.1 uA at ff when a shock takes vop to vdd} 820 1250 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1160 0 0 {name=MIP L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1130 0 1 {name=l947 lab=vdd}
+C {lab_pin.sym} 1380 1160 0 0 {name=l948 lab=isolate}
+C {lab_pin.sym} 1420 1190 0 1 {name=l949 lab=connect}
+C {lab_pin.sym} 1420 1160 0 1 {name=l950 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1300 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1270 0 1 {name=l951 lab=connect}
+C {lab_pin.sym} 1380 1300 0 0 {name=l952 lab=isolate}
+C {lab_pin.sym} 1420 1330 0 1 {name=l953 lab=vss}
+C {lab_pin.sym} 1420 1300 0 1 {name=l954 lab=vss}
+T {search active: fast or cmp_enable, before done} 1600 1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1160 0 0 {name=MQ1 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1130 0 1 {name=l961 lab=vdd}
+C {lab_pin.sym} 1680 1160 0 0 {name=l962 lab=fast}
+C {lab_pin.sym} 1720 1190 0 1 {name=l963 lab=q1}
+C {lab_pin.sym} 1720 1160 0 1 {name=l964 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1280 0 0 {name=MQ2 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1250 0 1 {name=l965 lab=q1}
+C {lab_pin.sym} 1680 1280 0 0 {name=l966 lab=cmp_enable}
+C {lab_pin.sym} 1720 1310 0 1 {name=l967 lab=idle}
+C {lab_pin.sym} 1720 1280 0 1 {name=l968 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1400 0 0 {name=MQ3 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 1370 0 1 {name=l969 lab=idle}
+C {lab_pin.sym} 1680 1400 0 0 {name=l970 lab=fast}
+C {lab_pin.sym} 1720 1430 0 1 {name=l971 lab=vss}
+C {lab_pin.sym} 1720 1400 0 1 {name=l972 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 1400 0 0 {name=MQ4 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 1370 0 1 {name=l973 lab=idle}
+C {lab_pin.sym} 1840 1400 0 0 {name=l974 lab=cmp_enable}
+C {lab_pin.sym} 1880 1430 0 1 {name=l975 lab=vss}
+C {lab_pin.sym} 1880 1400 0 1 {name=l976 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1160 0 0 {name=MR1 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1130 0 1 {name=l977 lab=vdd}
+C {lab_pin.sym} 1980 1160 0 0 {name=l978 lab=done}
+C {lab_pin.sym} 2020 1190 0 1 {name=l979 lab=r1}
+C {lab_pin.sym} 2020 1160 0 1 {name=l980 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1280 0 0 {name=MR2 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1250 0 1 {name=l981 lab=r1}
+C {lab_pin.sym} 1980 1280 0 0 {name=l982 lab=idle}
+C {lab_pin.sym} 2020 1310 0 1 {name=l983 lab=isolate}
+C {lab_pin.sym} 2020 1280 0 1 {name=l984 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1400 0 0 {name=MR3 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1370 0 1 {name=l985 lab=isolate}
+C {lab_pin.sym} 1980 1400 0 0 {name=l986 lab=done}
+C {lab_pin.sym} 2020 1430 0 1 {name=l987 lab=vss}
+C {lab_pin.sym} 2020 1400 0 1 {name=l988 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 1400 0 0 {name=MR4 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 1370 0 1 {name=l989 lab=isolate}
+C {lab_pin.sym} 2140 1400 0 0 {name=l990 lab=idle}
+C {lab_pin.sym} 2180 1430 0 1 {name=l991 lab=vss}
+C {lab_pin.sym} 2180 1400 0 1 {name=l992 lab=vss}
+T {idle = NOR(fast, cmp_enable), isolate = NOR(done, idle).
+At the DC start of a simulation the search drives
+all its outputs low, and the pair then sees vop.} 1640 1460 0 0 0.25 0.25 {}

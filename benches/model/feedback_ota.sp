@@ -26,7 +26,7 @@ vgate  gate_sense 0 dc {vg0}
 rsense gate_held gate_sense 1 noisy=0
 vout   gate gate_held dc 0
 ivon   0 von dc 0 ac 0
-xota   vdd 0 vop gate von fast done irep iota feedback_ota
+xota   vdd 0 vop gate von fast done irep iota vbr vbr 0 feedback_ota
 xss    vdd 0 vop von outp outn iss second_stage
 cloadp outp 0 1p
 cloadn outn 0 1p

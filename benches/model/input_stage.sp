@@ -25,7 +25,7 @@ cbot   sense 0 1.2p
 vcin   c1_top gate dc 0
 
 xin    vdd 0 gate vcasn vop input_stage
-xota   vdd 0 vop gate von fast done irep iota feedback_ota
+xota   vdd 0 vop gate von fast done irep iota vbr vbr 0 feedback_ota
 xss    vdd 0 vop von outp outn iss second_stage
 cvop   vop 0 100f
 cloadp outp 0 1p

@@ -26,11 +26,11 @@ The DAC sources 4 to 27.25 uA into the sensor in steps of 0.75 uA. Each of its 3
 
 While `rst_n` is low the servo runs in fast-settle mode, so the gate of the input device is at its operating point when the search starts. After `rst_n` rises, the search sets one trial bit every three clock cycles, from bit 4 down. The comparator fires on the falling clock edge of the third cycle, and the bit is kept when `sense` is below `vtarget`. During the trials the servo is in normal mode and the gate side of C1 floats, so `sense` settles against the sensor alone. After the last decision the comparator is disabled and `fast` is asserted for 64 cycles, in which the servo's fast path brings the gate back to its operating point. `hold` rises with `fast` and lifts the bottom plates of the kick capacitors to `vdd`, while the follower still drives the gate line. `done` then rises near cycle 80 and opens the bypasses of the DAC gate-line filter and of the replica filter. A signal present when `fast` falls is held on the gate: the fast loop keeps its value at that instant on C1, so a 1 mV tone at its peak leaves about 100 mV at the output, which decays with the servo's high-pass time constant of about 0.7 ms. With no signal, the output starts at the fast-mode null and settles to the servo's own normal-mode null, which stays; both are held within 25 mV over the mismatch samples.
 
-The input device M1 runs at 20 uA at the typical corner, in weak inversion with a 30 kOhm load. The servo forces `vop` onto `von`, a filtered replica of the load drop made by a current from the constant-gm core, so the drop is proportional to absolute temperature and the first-stage gain rests on resistor ratios. The OTA has two transconductors. The normal one, always on, is a folded stage of unit devices whose null at `vop - von` has a sigma under 1.1 mV; it reaches the gate through about 0.3 nA, so its noise stays small at the input. The fast one has its own pair, switched on with `fast`. The second stage is a degenerated NMOS pair with a gain of about 7. The replica filter returns to `vdd` through MIM, and the resistors of the DAC, its reference, the load and the replica stand in n-wells tied to `vdd`, so supply ripple reaches the input at about 0.5 mV/V at 10 kHz and 3 to 4 mV/V at 100 kHz.
+The input device M1 runs at 20 uA at the typical corner, in weak inversion with a 30 kOhm load. The servo forces `vop` onto `von`, a filtered replica of the load drop made by a current from the constant-gm core, so the drop is proportional to absolute temperature and the first-stage gain rests on resistor ratios. The OTA has two transconductors. The normal one, always on, is a folded stage of unit devices whose null at `vop - von` has a sigma under 1.1 mV; it reaches the gate through about 0.3 nA, so its noise stays small at the input. A follower drives the gate line of its P units from a loop around a reference of the same W/L, so the stage is biased within about 0.8 ms of a supply ramp, and after `done` the line is held through 8 MOhm, which keeps the loop's noise off it. While the search runs the stage's pair sees `von` on both inputs, so the calibration trials do not unbalance it. The fast one has its own pair, switched on with `fast`. The second stage is a degenerated NMOS pair with a gain of about 7. The replica filter returns to `vdd` through MIM, and the resistors of the DAC, its reference, the load and the replica stand in n-wells tied to `vdd`, so supply ripple reaches the input at about 0.5 mV/V at 10 kHz and 3 to 4 mV/V at 100 kHz.
 
-A window detector on `vop - von`, tripping near 38 mV at the typical corner, tells the search of a shock after calibration, and the search answers with the 64-cycle settle count, `done` and `hold` left high. The detector is ignored during the trials and while a count runs. A 50 mV step at the sensor is recovered within about 20 us.
+A window detector on `vop - von`, tripping near 38 mV at the typical corner, tells the search of a shock after calibration, and the search answers with the 64-cycle settle count, `done` and `hold` left high. The detector is ignored during the trials and while a count runs. A 50 mV step at the sensor is recovered within the time of row `recovery`, which includes the release of the settle count.
 
-`rst_n` must be held low for at least 1 ms after `vdd` and `iref` are valid, so that the bias filters have settled before the search starts, and for at least 100 us before a later search, because reset drops the kick plates of the 0 bits and the follower needs that time to restore the gate line.
+`rst_n` must be held low for at least 1 ms after `vdd` and `iref` are valid, so that the bias filters and the servo's normal path have settled before the search starts, and for at least 100 us before a later search, because reset drops the kick plates of the 0 bits and the follower needs that time to restore the gate line.
 
 ## 2 Views
 

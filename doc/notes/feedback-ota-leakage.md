@@ -13,12 +13,12 @@ The devices that touch the gate in normal mode are listed below.
 | Device | Type, W/L (um) | State in normal mode | Role |
 |---|---|---|---|
 | MCB | pfet_01v8 7/0.35, over six 12/20 units (MSB) | on, 0.13 to 0.17 nA | normal source, fold of `xb` |
-| MC10 | nfet_01v8 8/0.5, over one 4/20 unit (M10) | on, 0.13 to 0.17 nA | normal sink, half of the diode M9 |
+| MC10 | nfet_01v8 8/0.5, over one 3/15 unit (M10) | on, 0.13 to 0.17 nA | normal sink, half of the diode M9 |
 | M15 | nfet_01v8 0.42/0.5 | open, gate at vss | fast source switch |
 | M17 | nfet_01v8 0.42/0.5 | open, gate at vss | fast sink switch |
 | M18 | pfet_01v8 0.42/0.15 | on | holds `fsnk` at vdd |
 
-The fast transconductor's tail is a series switch (MFS) driven by `fast`, so its pair, loads and mirrors carry no current in normal mode and its nodes drift toward the rails. M18 holds the far side of M17 at vdd, so the open switch sees a negative gate-source voltage from either side. Both current ratios of the normal path are counts of identical units (eight, six and eight 12/20 PMOS units for the two folds and the tail, two 4/20 NMOS units against one in the sink mirror), so no ratio of unlike devices sets the balance.
+The fast transconductor's tail is a series switch (MFS) driven by `fast`, so its pair, loads and mirrors carry no current in normal mode and its nodes drift toward the rails. M18 holds the far side of M17 at vdd, so the open switch sees a negative gate-source voltage from either side. Both current ratios of the normal path are counts of identical units (eight, six and eight 12/20 PMOS units for the two folds and the tail, two 3/15 NMOS units against one in the sink mirror), so no ratio of unlike devices sets the balance.
 
 ## 3 Measured leakage
 

@@ -1,6 +1,6 @@
 # Normal-path poles and gain peaking
 
-The normal transconductor is a folded stage. Its input pair MN3 and MN4 (7/20 um, two fingers) sinks about 0.32 nA a side at tt_1v80_27 from two self-cascoded PMOS sources whose gates sit on the DC line `vbp`, so their area costs no pole. The `von` side folds 0.16 nA through MCB straight into the gate. The `vop` side folds 0.31 nA through MCA into the diode of the sink mirror (M9, two 4/20 um units), whose output M10 (one unit) sinks 0.16 nA from the gate. The signal therefore reaches the gate two ways. Two thirds of it pass only the fold node `xb`, and one third passes `xa` and the mirror node `nd1`. The tail (MNT, 1:1 from MNF) is fed from eight of the same PMOS units as the folding sources (MSF), so the tail and both fold currents follow one reference.
+The normal transconductor is a folded stage. Its input pair MN3 and MN4 (7/20 um, two fingers) sinks about 0.32 nA a side at tt_1v80_27 from two self-cascoded PMOS sources whose gates sit on the DC line `vbp`, so their area costs no pole. The `von` side folds 0.16 nA through MCB straight into the gate. The `vop` side folds 0.31 nA through MCA into the diode of the sink mirror (M9, two 3/15 um units), whose output M10 (one unit) sinks 0.16 nA from the gate. The signal therefore reaches the gate two ways. Two thirds of it pass only the fold node `xb`, and one third passes `xa` and the mirror node `nd1`. The tail (MNT, 1:1 from MNF) is fed from eight of the same PMOS units as the folding sources (MSF), so the tail and both fold currents follow one reference.
 
 ## 1 Why the mirror OTA peaked
 
@@ -28,3 +28,14 @@ The figures below are from `signoff sim signoff/cacmar.toml ac` and `stability` 
 | ff_1v98_85 | 10 kOhm | 0.28 | 39.49 | 250 | 623 | |
 
 An AC run of the OTA in the channel at tt_1v80_27, with the loop opened at the gate by a large inductor, shows 16 degrees of lag at 1 kHz against 66 before. The folds `xa` and `xb` lag about 6 degrees there and `nd1` adds 26 degrees, a pole near 2 kHz on a third of the signal. The transconductance rose from about 5.8 to 6.7 nS at tt, so the high-pass corner moved from 184 to 227 Hz. The OTA's reactive current at 10 kHz is smaller, and `Cin` fell from 9.36 to 8.43 pF.
+
+The sink and tail mirrors later went from 4/20 to 3/15 um units at the same W/L, so that `nd1` and `ntf` charge within the reset after a supply ramp (note on the normal-path bias after power-up). The pole of `nd1` rose with it. The figures below are from the same `signoff sim` runs of the `ac` bench, schematic OTA and extracted core, at the commit that made that change.
+
+| Corner | Sensor | Peaking (dB) | Gain at 10 kHz (dB) | f_high (Hz) | f_low (kHz) |
+|---|---|---|---|---|---|
+| tt_1v80_27 | 40 kOhm | 0.18 | 39.45 | 240 | 276 |
+| tt_1v80_27 | 10 kOhm | 0.19 | 39.46 | 241 | 559 |
+| ss_1v62_m20 | 40 kOhm | 0.18 | 39.21 | 208 | 267 |
+| ss_1v62_m20 | 10 kOhm | 0.19 | 39.22 | 208 | 512 |
+| ff_1v98_85 | 40 kOhm | 0.21 | 39.50 | 263 | 284 |
+| ff_1v98_85 | 10 kOhm | 0.21 | 39.51 | 264 | 610 |

@@ -8,16 +8,18 @@ In the kit's mismatch model only the threshold varies, with 3.36 mV um for nfet_
 
 The OTA therefore has two transconductors, and their nulls are independent. The fast one has its own pair, loads and mirrors, sized in its own note, and its tail is switched off in normal mode.
 
-The normal one is a folded stage. The pair MN3 and MN4 (7/20 um, 140 um2) sinks about 0.3 nA a side from self-cascoded sources of 12/20 um PMOS units on a DC gate line, eight on the `vop` side and six on the `von` side, and the tail is fed from eight more units through a 1:1 NMOS mirror. The `von` side folds into the gate, and the `vop` side folds into the two-unit diode of a 4/20 um sink mirror whose one-unit output sinks from the gate. Because the sources carry no signal, their area costs no pole. A change common to all PMOS units moves the tail and both folds together and cancels. The terms of the null, computed from the kit's figures, are listed below.
+The normal one is a folded stage. The pair MN3 and MN4 (7/20 um, 140 um2) sinks about 0.3 nA a side from self-cascoded sources of 12/20 um PMOS units on a DC gate line, eight on the `vop` side and six on the `von` side, and the tail is fed from eight more units through a 1:1 NMOS mirror of 3/15 um units. The `von` side folds into the gate, and the `vop` side folds into the two-unit diode of a 3/15 um sink mirror whose one-unit output sinks from the gate. Because the sources carry no signal, their area costs no pole. A change common to all PMOS units moves the tail and both folds together and cancels. The terms of the null, computed from the kit's figures, are listed below.
 
 | Part | Null sigma (mV) |
 |---|---|
 | Pair, 140 um2 a side | 0.40 |
 | Sources of `xb` (six units) | 0.31 |
 | Sources of `xa` (eight units) | 0.18 |
-| Sink mirror, 2:1 of 80 um2 units | 0.31 |
-| Tail feed and tail mirror | 0.27 |
-| Total | 0.67 |
+| Sink mirror, 2:1 of 45 um2 units | 0.41 |
+| Tail feed and tail mirror | 0.33 |
+| Total | 0.75 |
+
+The two NMOS mirrors were 4/20 um (80 um2 a unit, 0.31 and 0.27 mV, 0.67 mV in all) until they had to charge within the 1 ms reset after a supply ramp (note on the normal-path bias after power-up).
 
 ## 2 Drain voltages of the mirrors
 
@@ -33,4 +35,4 @@ The nulls were taken with ten fixed-seed samples of the channel at each corner w
 | ss_1v62_m20 | 0.79 (-1.38 to 1.33) | 1.36 (-1.96 to 2.37) | 0.95 (-0.89 to 1.92) | 5.5 (-4.1 to 11.3) |
 | ff_1v98_85 | 0.74 (-0.69 to 1.78) | 1.24 (-2.30 to 1.76) | 0.91 (-1.99 to 0.82) | 5.3 (-6.9 to 7.2) |
 
-The mirror OTA before it gave 0.72 to 0.84 mV for the normal null with the same bench, and 2.69, 2.43 and 2.93 mV before that. The output offset includes the second stage's own offset. The fast-mode null is still the larger of the two, and since M13 and M14 were enlarged its largest terms are the loads M5 and M6 and the mirrors M11 and M12.
+These samples were taken with the 4/20 um mirrors. The sign-off run's rows output_offset_mismatch and settled_offset_mismatch hold the output offset of the OTA as built. The mirror OTA before it gave 0.72 to 0.84 mV for the normal null with the same bench, and 2.69, 2.43 and 2.93 mV before that. The output offset includes the second stage's own offset. The fast-mode null is still the larger of the two, and since M13 and M14 were enlarged its largest terms are the loads M5 and M6 and the mirrors M11 and M12.
