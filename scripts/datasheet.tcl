@@ -672,11 +672,12 @@ The blocks and their connections are shown below.
      |                            |                      |
   sensor (grounded)          C1 60 pF MIM          [comparator] <- vtarget, clk, cmp_enable
                                   |                      | decision
-                                gate <-------+      [search logic] -> code, fast, cmp_enable, done
-                                  |          |
+                                gate <-------+      [search logic] -> code, fast, cmp_enable, done, hold
+                                  |          |               ^ overload
                           [input stage] -> vop ----> [second stage] -> outp, outn
                                              |            ^
                                       [feedback OTA] -> von (filtered replica)
+                                      [overload detector on vop - von]
                                       [bias core, constant gm]
 ```
 
@@ -725,9 +726,9 @@ The DAC sources 4 to 27.25 uA into the sensor in steps of 0.75 uA. Each of its 3
 
 The input device M1 runs at 20 uA at the typical corner, in weak inversion with a 30 kOhm load, and takes the sensor's signal through C1. The servo forces `vop` onto `von`, a filtered replica of the load drop made by a current from the constant-gm core. The drop is therefore proportional to absolute temperature, and the first-stage gain rests on resistor ratios. In normal mode the OTA reaches the gate through about 0.35 nA, so its noise stays small at the input. The second stage is a degenerated NMOS pair with a gain of about 7. The OTA has two transconductors. The normal one is a folded stage of unit devices, sized so that its null at `vop - von` has a sigma under 1.1 mV, which the second stage takes to the output as a random offset of about 6 mV sigma. A follower drives the gate line of its P units from a loop around a reference of the same W/L, and after `done` the line is held through 8 MOhm, which keeps the loop's noise off it (row bias_loop_phase_margin gives the loop's margin). While the search runs (`fast` or `cmp_enable` high, `done` low) the pair of the normal stage sees `von` on both inputs, so the calibration trials do not unbalance it. The fast one has its own pair and is switched on only with `fast`.
 
-A signal present when `fast` falls is held on the gate. The fast loop crosses near 0.7 MHz, so C1 keeps the signal's value at that instant, and a 1 mV tone at its peak leaves about 100 mV at the output, which decays with the servo's high-pass time constant of about 0.7 ms. With no signal at the release, the output starts at the fast-mode null and settles to the normal-mode null, both within 25 mV over the mismatch samples of section 6.
+A signal present when `fast` falls is held on the gate. The fast loop crosses near 0.7 MHz, so C1 keeps the signal's value at that instant, and a 1 mV tone at its peak leaves about 100 mV at the output, which decays with the servo's high-pass time constant of about 0.7 ms (74 to 80 mV over 200 to 300 us after the release in the `channel` testbench of the sign-off run named in section 4). With no signal at the release, the output starts at the fast-mode null and settles to the normal-mode null, both within 25 mV over the mismatch samples of section 6.
 
-The supply reaches the input at about 0.5 mV/V at 10 kHz and 3 to 4 mV/V at 100 kHz (rows supply_rejection_10k and supply_rejection_100k). The replica filter returns to `vdd` through MIM, the DAC, reference, load and replica resistors stand in n-wells tied to `vdd`, and the kick plates sit at `vdd` after the trials.
+With the 10 and 40 kOhm sensors the supply reaches the input at 0.44 to 0.75 mV/V at 10 kHz and 3.9 to 5.5 mV/V at 100 kHz over the three corners of the sign-off run named in section 4 (rows supply_rejection_10k and supply_rejection_100k). The replica filter returns to `vdd` through MIM, the DAC, reference, load and replica resistors stand in n-wells tied to `vdd`, and the kick plates sit at `vdd` after the trials.
 
 ### 3.3 Overload
 

@@ -35,7 +35,7 @@ The signals are described in the next table.
 
 ## 3 Results
 
-The figures below come from `signoff sim` runs of the benches `dac`, `dac_noise` and `dac_technique` with the drawn DAC unit array simulated from its extraction (parallel devices merged, capacitors under 1 fF dropped) and the reference from its schematic with estimated wire loads. The DAC bench loads `out` with 10 kOhm and 2 pF and keeps `done` low, the noise benches use code 28, `done` high and a noiseless 10 kOhm sensor.
+The figures below come from the sign-off run in CI of commit 0705dc6 (2026-12-22), benches `dac`, `dac_noise` and `dac_technique`, with the drawn DAC unit array simulated from its extraction (parallel devices merged, capacitors under 1 fF dropped) and the reference from its schematic with estimated wire loads. The DAC bench loads `out` with 10 kOhm and 2 pF and keeps `done` low, the noise benches use code 28, `done` high and a noiseless 10 kOhm sensor.
 
 | Figure | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 | Unit |
 |---|---|---|---|---|
@@ -51,12 +51,12 @@ The figures below come from `signoff sim` runs of the benches `dac`, `dac_noise`
 | `casc_vds_code31` | 0.554 | 0.359 | 0.754 | V |
 | `code31_loss_pct` | 0.018 | 0.026 | 0.015 | % |
 | `buffer_offset_mv` | -2.60 | 3.12 | -8.02 | mV |
-| `t_settle_us` | 26.0 | 34.1 | 24.1 | us |
+| `t_settle_us` | 26.9 | 34.6 | 25.3 | us |
 | `idd_overhead_idle_ua` | 4.40 | 3.47 | 4.77 | uA |
-| `in_20k` | 0.737 | 0.651 | 0.845 | pA/rtHz |
+| `in_20k` | 0.737 | 0.651 | 0.844 | pA/rtHz |
 | `in_array` | 0.727 | 0.643 | 0.830 | pA/rtHz |
 | `in_unit_resistors` | 0.702 | 0.626 | 0.793 | pA/rtHz |
-| `in_reference` | 0.121 | 0.100 | 0.155 | pA/rtHz |
+| `in_reference` | 0.120 | 0.099 | 0.154 | pA/rtHz |
 | `in_bare` | 1.050 | 1.007 | 1.093 | pA/rtHz |
 | `in_bare_thermal` | 1.042 | 0.998 | 1.086 | pA/rtHz |
 | `in_bare_flicker` | 0.129 | 0.138 | 0.122 | pA/rtHz |

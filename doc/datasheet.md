@@ -19,11 +19,12 @@ The blocks and their connections are shown below.
      |                            |                      |
   sensor (grounded)          C1 60 pF MIM          [comparator] <- vtarget, clk, cmp_enable
                                   |                      | decision
-                                gate <-------+      [search logic] -> code, fast, cmp_enable, done
-                                  |          |
+                                gate <-------+      [search logic] -> code, fast, cmp_enable, done, hold
+                                  |          |               ^ overload
                           [input stage] -> vop ----> [second stage] -> outp, outn
                                              |            ^
                                       [feedback OTA] -> von (filtered replica)
+                                      [overload detector on vop - von]
                                       [bias core, constant gm]
 ```
 
@@ -31,17 +32,17 @@ The key figures are listed below over the three corners (tt_1v80_27, ss_1v62_m20
 
 | Figure | Value | Unit | Limit | Source and run |
 |---|---|---|---|---|
-| Gain at 10 kHz, sensor to differential output | 39.1 to 39.4 | dB | at least 36, at most 44 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| High-pass corner (-3 dB) | 154 to 241 | Hz | at most 500 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| Low-pass corner (-3 dB) | 286 to 678 | kHz | at least 150 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| Input voltage noise at 20 kHz (.noise) | 10 to 11.5 | nV/rtHz | at most 16 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| DAC current noise at 20 kHz (.noise) | 0.651 to 0.845 | pA/rtHz | at most 1.0 | schematic, dac_array extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| Sensor voltage after calibration | 243 to 253 | mV | at least 200, at most 265 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| Supply power after calibration | 88.9 | uW | at most 120 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
+| Gain at 10 kHz, sensor to differential output | 39.2 to 39.5 | dB | at least 36, at most 44 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| High-pass corner (-3 dB) | 208 to 264 | Hz | at most 500 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| Low-pass corner (-3 dB) | 267 to 610 | kHz | at least 150 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| Input voltage noise at 20 kHz (.noise) | 9.99 to 11.7 | nV/rtHz | at most 16 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| DAC current noise at 20 kHz (.noise) | 0.651 to 0.844 | pA/rtHz | at most 1.0 | schematic, dac_array extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| Sensor voltage after calibration | 243 to 253 | mV | at least 200, at most 265 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| Supply power after calibration | 88.9 | uW | at most 120 | schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
 
 ## 2 Ports
 
-The channel `cacmar` has the ports below. The system view `cacmar_system` adds `rst_n` and drives `code`, `fast`, `cmp_enable` and `done` from its search logic.
+The channel `cacmar` has the ports below. The system view `cacmar_system` adds `rst_n` and drives `code`, `fast`, `cmp_enable`, `done` and `hold` from its search logic, which reads `decision` and `overload`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -55,26 +56,34 @@ The channel `cacmar` has the ports below. The system view `cacmar_system` adds `
 | `fast` | input | OTA fast-settle mode |
 | `cmp_enable` | input | Comparator enable |
 | `done` | input | Calibration finished, opens the filter bypasses |
+| `hold` | input | Trials ended, lifts the DAC's kick plates to `vdd` |
 | `decision` | output | High when `sense` is above `vtarget` |
-| `rst_n` | input | Search reset, low for at least 1 ms after `vdd` and `iref` are valid (`cacmar_system` only) |
+| `overload` | output | High while `vop - von` is outside the detector's window |
+| `rst_n` | input | Search reset, low for at least 1 ms after `vdd` and `iref` are valid and at least 100 us before a later search (`cacmar_system` only) |
 
 ## 3 Operation
 
 ### 3.1 Calibration
 
-The search sets the DAC code that brings the sensor voltage near 250 mV. After `rst_n` rises, it sets one trial bit every three clock cycles, from bit 4 down. The comparator fires on the falling clock edge of the third cycle, and the bit is kept when `sense` is below `vtarget`. During the trials the servo is in normal mode and the gate side of C1 floats, so `sense` settles against the sensor alone. After the last decision the comparator is disabled and `fast` is asserted for 64 cycles, in which the fast path of the servo brings the gate of the input device back to its operating point. `done` then rises near cycle 80 and opens the bypasses of the DAC gate-line filter and of the replica filter.
+The search sets the DAC code that brings the sensor voltage near 250 mV. After `rst_n` rises, it sets one trial bit every three clock cycles, from bit 4 down. The comparator fires on the falling clock edge of the third cycle, and the bit is kept when `sense` is below `vtarget`. During the trials the servo is in normal mode and the gate side of C1 floats, so `sense` settles against the sensor alone. After the last decision the comparator is disabled and `fast` is asserted for 64 cycles, in which the fast path of the servo brings the gate of the input device back to its operating point. `hold` rises with `fast` and lifts the bottom plates of the DAC's kick capacitors to `vdd` while the follower still drives the gate line. `done` then rises near cycle 80 and opens the bypasses of the DAC gate-line filter and of the replica filter.
 
 The DAC sources 4 to 27.25 uA into the sensor in steps of 0.75 uA. Each of its 31 unit sources and its base source is a pfet_01v8_lvt degenerated by res_high_po, so the current ratios are resistor ratios and the range follows the 1 uA reference. The degeneration brings the current noise of each source close to 4kT I/V_R, well below that of a bare MOS source of the same gate area and headroom (row technique_noise_ratio and section 8.3). An always-on follower of the reference drives the unit gate line through a 3 MOhm, 200 pF filter, which is bypassed until `done`. Each code line puts back, through a small MIM capacitor, the charge that its units kick onto the gate line when they switch.
 
 ### 3.2 Amplification
 
-The input device M1 runs at 20 uA at the typical corner, in weak inversion with a 30 kOhm load, and takes the sensor's signal through C1. The servo forces `vop` onto `von`, a filtered replica of the load drop made by a current from the constant-gm core. The drop is therefore proportional to absolute temperature, and the first-stage gain rests on resistor ratios. In normal mode the OTA reaches the gate through about 0.35 nA, so its noise stays small at the input. The second stage is a degenerated NMOS pair with a gain of about 7. Normal and fast-settle modes share one input pair, and the mirrors of each mode have their drains at the gate voltage, so the two modes null within a millivolt of each other.
+The input device M1 runs at 20 uA at the typical corner, in weak inversion with a 30 kOhm load, and takes the sensor's signal through C1. The servo forces `vop` onto `von`, a filtered replica of the load drop made by a current from the constant-gm core. The drop is therefore proportional to absolute temperature, and the first-stage gain rests on resistor ratios. In normal mode the OTA reaches the gate through about 0.35 nA, so its noise stays small at the input. The second stage is a degenerated NMOS pair with a gain of about 7. The OTA has two transconductors. The normal one is a folded stage of unit devices, sized so that its null at `vop - von` has a sigma under 1.1 mV, which the second stage takes to the output as a random offset of about 6 mV sigma. A follower drives the gate line of its P units from a loop around a reference of the same W/L, and after `done` the line is held through 8 MOhm, which keeps the loop's noise off it (row bias_loop_phase_margin gives the loop's margin). While the search runs (`fast` or `cmp_enable` high, `done` low) the pair of the normal stage sees `von` on both inputs, so the calibration trials do not unbalance it. The fast one has its own pair and is switched on only with `fast`.
 
-A signal present when `fast` falls stays on the gate as an output offset, which the servo removes with its high-pass time constant of about a millisecond.
+A signal present when `fast` falls is held on the gate. The fast loop crosses near 0.7 MHz, so C1 keeps the signal's value at that instant, and a 1 mV tone at its peak leaves about 100 mV at the output, which decays with the servo's high-pass time constant of about 0.7 ms (74 to 80 mV over 200 to 300 us after the release in the `channel` testbench of the sign-off run named in section 4). With no signal at the release, the output starts at the fast-mode null and settles to the normal-mode null, both within 25 mV over the mismatch samples of section 6.
 
-### 3.3 Reset and start-up
+With the 10 and 40 kOhm sensors the supply reaches the input at 0.44 to 0.75 mV/V at 10 kHz and 3.9 to 5.5 mV/V at 100 kHz over the three corners of the sign-off run named in section 4 (rows supply_rejection_10k and supply_rejection_100k). The replica filter returns to `vdd` through MIM, the DAC, reference, load and replica resistors stand in n-wells tied to `vdd`, and the kick plates sit at `vdd` after the trials.
 
-While `rst_n` is low the servo runs in fast-settle mode, so the gate of the input device is at its operating point when the search starts. `rst_n` must be held low for at least 1 ms after `vdd` and `iref` are valid, so that the DAC gate line, the cascode bias and the replica filter have settled before the first trial. The constant-gm core starts from a 10 us and from a 1 ms supply ramp (rows startup and startup_slow), and the DAC settles after a 10 us ramp within the time of row dac_settling.
+### 3.3 Overload
+
+A window detector watches `vop - von` and trips near 38 mV at the typical corner, in proportion to absolute temperature, beyond the second stage's linear range and beyond a 1 mV tone at its peak over its own held residue. After calibration the search reads it through two flops and answers with the settle count, `fast` high for 64 cycles, with `done` and `hold` left high. The detector is ignored during the trials and while a count runs. A 50 mV step at the sensor is recovered within the time of row recovery. A signal large enough to trip the detector on its own runs a settle count whenever it does.
+
+### 3.4 Reset and start-up
+
+While `rst_n` is low the servo runs in fast-settle mode, so the gate of the input device is at its operating point when the search starts. `rst_n` must be held low for at least 1 ms after `vdd` and `iref` are valid, so that the DAC gate line, the cascode bias, the replica filter and the bias of the servo's normal path have settled before the first trial (row servo_bias_reset), and for at least 100 us before any later search, because reset drops the kick plates of the 0 bits and the follower needs that time to restore the gate line. The constant-gm core starts from a 10 us and from a 1 ms supply ramp (rows startup and startup_slow), and the DAC settles after a 10 us ramp within the time of row dac_settling. From a 10 us ramp and a 1 ms reset, with no signal, the output stays within the limit of row powerup_excursion for 3 ms after `done`, the glitch at the release included.
 
 ## 4 Results
 
@@ -84,9 +93,9 @@ The runs that made the figures are listed below with their verdicts.
 
 | Configuration | Run | Verdict |
 |---|---|---|
-| cacmar | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC | SIGNOFF PASS |
-| input_stage | signoff run of input_stage at commit 2bd02b6, 2026-12-21 05:36 UTC | SIGNOFF PASS |
-| dac_array | signoff run of dac_array at commit 2bd02b6, 2026-12-21 05:37 UTC | SIGNOFF PASS |
+| cacmar | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC | SIGNOFF PASS |
+| input_stage | signoff run of input_stage at commit 0705dc6, 2026-12-22 01:34 UTC | SIGNOFF PASS |
+| dac_array | signoff run of dac_array at commit 0705dc6, 2026-12-22 01:34 UTC | SIGNOFF PASS |
 
 ### 4.1 Rows of the specification
 
@@ -94,29 +103,29 @@ The limits in this table are the specification's.
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| input_noise | at most 16 | nV/rtHz | 10.7 | 10 | 11.5 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| input_noise_stretch | at most 12 (stretch) | nV/rtHz | 10.7 | 10 | 11.5 | met (stretch, gates nothing) | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| dac_noise | at most 1.0 | pA/rtHz | 0.737 | 0.651 | 0.845 | met | schematic, dac_array extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| gain | at least 36, at most 44 | dB | 39.4 | 39.1 to 39.2 | 39.4 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| high_pass | at most 500 | Hz | 154 | 240 to 241 | 174 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| low_pass | at least 150 | kHz | 296 to 621 | 286 to 572 | 306 to 678 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| loop_phase_margin | at least 45 | deg | 89.4 | 89.3 | 89.4 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| loop_phase_margin_fast | at least 45 | deg | 91.4 | 104 | 81.9 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| calibration | at least 200, at most 265 | mV | 243 to 251 | 244 to 249 | 246 to 253 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| calibration_mismatch | at least 200, at most 265 | mV | 243 to 252 | 241 to 250 | 245 to 254 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| function_typical | at least 36, at most 44 | dB | 39.4 | not run | not run | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| function | at least 36, at most 44 | dB | 39.4 | 39.2 | 39.4 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| power | at most 120 | uW | 88.9 | not run | not run | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| model_gain | at most 0.5 | dB | 0.0674 | 0.0665 | 0.0695 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| logic_failures | at most 0 |  | 0 | not run | not run | met | behavioural model with the search RTL | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| logic_codes | at least 32 |  | 32 | not run | not run | met | behavioural model with the search RTL | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| logic_reset | at most 0 |  | 0 | not run | not run | met | behavioural model with the search RTL | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| flow_violations | at most 0 |  | 0 | not run | not run | met | search RTL through the stock flow | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| flow_setup_slack | at least 0 | ns | 797 | not run | not run | met | search RTL through the stock flow | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| flow_hold_slack | at least 0 | ns | 0.28 | not run | not run | met | search RTL through the stock flow | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| startup | at least 0.5, at most 2.0 | uA | 0.999 | 0.763 | 1.34 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| input_stage_noise | at most 16 | nV/rtHz | 10.1 | 9.47 | 11 | met | extracted layout of input_stage | signoff run of input_stage at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| dac_array_noise | at most 1.0 | pA/rtHz | 0.738 | 0.652 | 0.845 | met | extracted layout of dac_array | signoff run of dac_array at commit 2bd02b6, 2026-12-21 05:37 UTC |
+| input_noise | at most 16 | nV/rtHz | 10.8 | 9.99 | 11.7 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| input_noise_stretch | at most 12 (stretch) | nV/rtHz | 10.8 | 9.99 | 11.7 | met (stretch, gates nothing) | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| dac_noise | at most 1.0 | pA/rtHz | 0.737 | 0.651 | 0.844 | met | schematic, dac_array extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| gain | at least 36, at most 44 | dB | 39.5 | 39.2 | 39.5 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| high_pass | at most 500 | Hz | 240 to 241 | 208 | 263 to 264 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| low_pass | at least 150 | kHz | 276 to 559 | 267 to 512 | 284 to 610 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| loop_phase_margin | at least 45 | deg | 86.9 | 87.2 | 86.5 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| loop_phase_margin_fast | at least 45 | deg | 89.2 | 92.6 | 86.5 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| calibration | at least 200, at most 265 | mV | 243 to 251 | 244 to 249 | 246 to 253 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| calibration_mismatch | at least 200, at most 265 | mV | 243 to 252 | 241 to 250 | 245 to 254 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| function_typical | at least 36, at most 44 | dB | 39.5 | not run | not run | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| function | at least 36, at most 44 | dB | 39.5 | 39.2 | 39.5 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| power | at most 120 | uW | 88.9 | not run | not run | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| model_gain | at most 0.5 | dB | 0.151 | 0.129 | 0.169 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| logic_failures | at most 0 |  | 0 | not run | not run | met | behavioural model with the search RTL | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| logic_codes | at least 32 |  | 32 | not run | not run | met | behavioural model with the search RTL | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| logic_reset | at most 0 |  | 0 | not run | not run | met | behavioural model with the search RTL | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| flow_violations | at most 0 |  | 0 | not run | not run | met | search RTL through the stock flow | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| flow_setup_slack | at least 0 | ns | 798 | not run | not run | met | search RTL through the stock flow | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| flow_hold_slack | at least 0 | ns | 0.21 | not run | not run | met | search RTL through the stock flow | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| startup | at least 0.5, at most 2.0 | uA | 0.999 | 0.763 | 1.34 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| input_stage_noise | at most 16 | nV/rtHz | 10.3 | 9.5 | 11.2 | met | extracted layout of input_stage | signoff run of input_stage at commit 0705dc6, 2026-12-22 01:34 UTC |
+| dac_array_noise | at most 1.0 | pA/rtHz | 0.738 | 0.652 | 0.845 | met | extracted layout of dac_array | signoff run of dac_array at commit 0705dc6, 2026-12-22 01:34 UTC |
 
 ### 4.2 Budgets of the project
 
@@ -124,19 +133,35 @@ The rows below are the project's own budgets of the architecture and the cases o
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| dac_gate_headroom | at least 0.1 | V | 0.604 | 0.192 | 1.04 | met | schematic, dac_array extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| dac_cascode_headroom | at least 0.1 | V | 0.607 | 0.189 | 1.05 | met | schematic, dac_array extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| dac_settling | at most 60 | us | 26 | 34.1 | 24.1 | met | schematic, dac_array extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| dac_search_error | at least -2.5, at most 2.5 | mV | -1.6 to -0.435 | 0.755 to 1.96 | -1.78 to -0.644 | met | schematic, dac_array extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| technique_noise_ratio | at least 1.0 |  | 1.43 | 1.55 | 1.29 | met | schematic, dac_array extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| comparator_kickback | at least -2, at most 2 | mV | 0.199 | -0.0943 | 0.785 | met | schematic | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| comparator_offset | at most 2.5 | mV | 1.34 (sigma of 10 samples) | 1.1 (sigma of 10 samples) | 1.8 (sigma of 10 samples) | met | schematic | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| second_stage_linearity | at least -1, at most 1 | % | -0.741 | -0.991 | -0.576 | met | schematic | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| loop_phase_margin_fast_40k | at least 45 | deg | 66.6 | 71.2 | 63 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| startup_slow | at least 0.5, at most 2.0 | uA | 0.999 | 0.763 | 1.34 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| output_offset | at least -25, at most 25 | mV | -3.19 to 9.49 | 0.697 to 12.3 | -4.98 to 6.79 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| ramp_function | at least 36, at most 44 | dB | 39.6 | 39.4 | 39.7 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
-| ramp_calibration | at least 200, at most 265 | mV | 246 | 244 | 248 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC |
+| dac_gate_headroom | at least 0.1 | V | 0.604 | 0.192 | 1.04 | met | schematic, dac_array extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| dac_cascode_headroom | at least 0.1 | V | 0.607 | 0.189 | 1.05 | met | schematic, dac_array extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| dac_settling | at most 60 | us | 26.9 | 34.6 | 25.3 | met | schematic, dac_array extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| dac_search_error | at least -2.5, at most 2.5 | mV | -1.67 to -0.315 | 0.67 to 1.68 | -1.88 to -0.668 | met | schematic, dac_array extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| technique_noise_ratio | at least 1.0 |  | 1.43 | 1.55 | 1.29 | met | schematic, dac_array extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| comparator_kickback | at least -2, at most 2 | mV | 0.199 | -0.0943 | 0.785 | met | schematic | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| comparator_offset | at most 2.5 | mV | 1.34 | 1.1 | 1.8 | met | schematic | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| second_stage_linearity | at least -1, at most 1 | % | -0.741 | -0.991 | -0.576 | met | schematic | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| loop_phase_margin_fast_40k | at least 45 | deg | 61.2 | 61.3 | 61.4 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| startup_slow | at least 0.5, at most 2.0 | uA | 0.999 | 0.763 | 1.34 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| output_offset | at least -25, at most 25 | mV | -0.52 to -0.514 | 0.849 to 0.854 | 0.711 to 0.721 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| output_offset_mismatch | at least -25, at most 25 | mV | -9.5 to 6.3 | -7.63 to 8.13 | -7.87 to 7.48 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| settled_offset_mismatch | at least -25, at most 25 | mV | -12.8 to 6.74 | -11.8 to 6.44 | -15.9 to 4.26 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| overload_quiet | at most 0 |  | 0 | 0 | 0 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| powerup_excursion | at most 25 | mV | 21 to 22.2 | 17.8 to 18.6 | 22.2 to 23.8 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| servo_bias_reset | at least 0.95, at most 1.05 |  | 1 | 1 | 1 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| bias_loop_phase_margin | at least 45 | deg | 73.1 to 76 | 76.1 to 78.9 | 69.7 to 72.8 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| ramp_function | at least 36, at most 44 | dB | 39.8 | 39.5 | 39.9 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| ramp_calibration | at least 200, at most 265 | mV | 246 | 244 | 248 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| model_gain_1k | at most 0.5 | dB | 0.195 | 0.176 | 0.209 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| model_gain_150k | at most 0.5 | dB | 0.218 | 0.206 | 0.234 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| supply_rejection_10k | at most 2 | mV/V | 0.505 to 0.663 | 0.436 to 0.572 | 0.586 to 0.747 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| supply_rejection_100k | at most 10 | mV/V | 4.15 to 5.16 | 3.88 to 4.56 | 4.29 to 5.45 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| recovery | at most 200 | us | 19.1 to 19.6 | 21.6 to 22.7 | 68.8 | met | schematic, dac_array and input_stage extracted | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| overload_trip | at least 28, at most 50 | mV | 35.6 to 40.6 | 29.9 to 35.3 | 42.4 to 47.2 | met | schematic | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| overload_tone | at most 0 |  | 0 | 0 | 0 | met | schematic | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| overload_current | at most 0.5 | uA | 0.207 to 0.265 | 0.162 to 0.225 | 0.271 to 0.34 | met | schematic | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| overload_delay | at most 5 | us | 1.77 to 2.24 | 1.52 to 2.16 | 1.56 to 1.73 | met | schematic | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
+| overload_von_load | at most 5 | fF | 3.46 | 3.91 | 3.41 | met | schematic | signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC |
 
 The rows below are run at fewer corners than the three, for the reasons that their limits give.
 
@@ -162,23 +187,23 @@ The locked corners move supply, temperature and passives with the transistors. `
 | `ss_rclow_1v62_m20` | ss | 1.62 V | -20 C | low |
 | `ff_rchigh_1v98_85` | ff | 1.98 V | 85 C | high |
 
-The figures are listed below with the limits of the locked rows. Each is the least and greatest over the sensors of its row, and "not met" marks a corner where the row failed. They come from the logs of `make crossed` written 2026-12-21 05:41 to 2026-12-21 05:41 UTC.
+The figures are listed below with the limits of the locked rows. Each is the least and greatest over the sensors of its row, and "not met" marks a corner where the row failed. They come from the logs of `make crossed` written 2026-12-22 01:41 to 2026-12-22 01:43 UTC.
 
 | Row | Limit | Unit | ff_1v62_85 | ss_1v98_m20 | ss_rclow_1v62_m20 | ff_rchigh_1v98_85 | Source |
 |---|---|---|---|---|---|---|---|
-| input_noise | at most 16 | nV/rtHz | 11.66 | 9.88 | 9.826 | 11.97 | schematic, dac_array and input_stage extracted |
-| input_noise_stretch | at most 12 (stretch) | nV/rtHz | 11.66 | 9.88 | 9.826 | 11.97 | schematic, dac_array and input_stage extracted |
-| dac_noise | at most 1.0 | pA/rtHz | 0.8444 | 0.6512 | 0.7508 | 0.7369 | schematic, dac_array extracted |
-| loop_phase_margin | at least 45 | deg | 89.43 | 89.27 | 89.13 | 89.52 | schematic, dac_array and input_stage extracted |
-| loop_phase_margin_fast | at least 45 | deg | 89.25 | 91.48 | 85.5 | 96.76 | schematic, dac_array and input_stage extracted |
-| calibration_mismatch (nominal die) | at least 200, at most 265 | mV | 244.4 to 252.1 | 245.3 to 250.4 | 244.7 to 249.8 | 244.3 to 252 | schematic, dac_array and input_stage extracted |
+| input_noise | at most 16 | nV/rtHz | 11.78 | 9.885 | 9.876 | 11.98 | schematic, dac_array and input_stage extracted |
+| input_noise_stretch | at most 12 (stretch) | nV/rtHz | 11.78 | 9.885 | 9.876 | 11.98 | schematic, dac_array and input_stage extracted |
+| dac_noise | at most 1.0 | pA/rtHz | 0.8443 | 0.6511 | 0.7506 | 0.7369 | schematic, dac_array extracted |
+| loop_phase_margin | at least 45 | deg | 86.61 | 87 | 86.41 | 87.14 | schematic, dac_array and input_stage extracted |
+| loop_phase_margin_fast | at least 45 | deg | 91.51 | 84.27 | 75.81 | 103.8 | schematic, dac_array and input_stage extracted |
+| calibration_mismatch (nominal die) | at least 200, at most 265 | mV | 244.4 to 252.1 | 245.4 to 250.4 | 244.7 to 249.8 | 244.3 to 252 | schematic, dac_array and input_stage extracted |
 | startup | at least 0.5, at most 2.0 | uA | 1.32 | 0.7834 | 1.033 | 0.9968 | schematic, dac_array and input_stage extracted |
 | dac_gate_headroom | at least 0.1 | V | 0.6815 | 0.5479 | 0.3826 | 0.8301 | schematic, dac_array extracted |
 | dac_cascode_headroom | at least 0.1 | V | 0.6859 | 0.5493 | 0.3822 | 0.8357 | schematic, dac_array extracted |
-| dac_settling | at most 60 | us | 32.03 | 23.13 | 34.78 | 19.52 | schematic, dac_array extracted |
+| dac_settling | at most 60 | us | 32.58 | 24.17 | 35.02 | 20.76 | schematic, dac_array extracted |
 | comparator_kickback | at least -2, at most 2 | mV | 0.1913 | 0.2454 | -0.05402 | 0.7242 | schematic |
 | second_stage_linearity | at least -1, at most 1 | % | -0.6741 | -0.8803 | -0.968 | -0.5845 | schematic |
-| loop_phase_margin_fast_40k | at least 45 | deg | 67.78 | 63.91 | 63.65 | 68.88 | schematic, dac_array and input_stage extracted |
+| loop_phase_margin_fast_40k | at least 45 | deg | 64.76 | 56.49 | 53.82 | 70.2 | schematic, dac_array and input_stage extracted |
 | startup_slow | at least 0.5, at most 2.0 | uA | 1.32 | 0.7834 | 1.033 | 0.9968 | schematic, dac_array and input_stage extracted |
 
 Row calibration_mismatch is judged over mismatch samples, so its nominal figure is given at the crossed corners. Row comparator_offset is a sigma over mismatch samples, which the crossed corners do not run, so it has no figure there.
@@ -188,43 +213,46 @@ The codes and sensor voltages that the calibration testbench found on the nomina
 | Corner | 10 kOhm | 20 kOhm | 40 kOhm |
 |---|---|---|---|
 | ff_1v62_85 | code 27, 244.4 mV | code 11, 247.0 mV | code 3, 252.1 mV |
-| ss_1v98_m20 | code 28, 250.3 mV | code 11, 245.3 mV | code 3, 250.4 mV |
+| ss_1v98_m20 | code 28, 250.3 mV | code 11, 245.4 mV | code 3, 250.4 mV |
 | ss_rclow_1v62_m20 | code 28, 249.6 mV | code 11, 244.7 mV | code 3, 249.8 mV |
 | ff_rchigh_1v98_85 | code 27, 244.3 mV | code 11, 246.9 mV | code 3, 252.0 mV |
 
 ## 6 Mismatch
 
-The sensor voltage after calibration was simulated with ten fixed-seed mismatch samples of the DAC, the sensor, the comparator and the logic at each corner and sensor (row calibration_mismatch). The specification's limit is at least 200 and at most 265 mV. The spread is listed below in mV. It comes from the schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC.
+The sensor voltage after calibration was simulated with ten fixed-seed mismatch samples of the DAC, the sensor, the comparator and the logic at each corner and sensor (row calibration_mismatch). The specification's limit is at least 200 and at most 265 mV. The spread is listed below in mV. It comes from the schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC.
 
 | Corner | Sensor | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|---|
-| tt_1v80_27 | 10 kOhm | 242.8 | 250.7 | 244.0 | 2.39 |
-| tt_1v80_27 | 20 kOhm | 245.2 | 246.6 | 245.8 | 0.52 |
-| tt_1v80_27 | 40 kOhm | 250.2 | 251.7 | 250.8 | 0.61 |
-| ss_1v62_m20 | 10 kOhm | 240.9 | 249.0 | 245.1 | 3.78 |
-| ss_1v62_m20 | 20 kOhm | 243.3 | 244.5 | 243.9 | 0.46 |
-| ss_1v62_m20 | 40 kOhm | 248.2 | 249.6 | 248.8 | 0.54 |
-| ff_1v98_85 | 10 kOhm | 245.1 | 253.1 | 246.4 | 2.41 |
-| ff_1v98_85 | 20 kOhm | 247.5 | 249.0 | 248.2 | 0.58 |
-| ff_1v98_85 | 40 kOhm | 252.5 | 254.2 | 253.2 | 0.68 |
+| tt_1v80_27 | 10 kOhm | 242.9 | 251.1 | 246.3 | 3.93 |
+| tt_1v80_27 | 20 kOhm | 245.4 | 246.7 | 245.8 | 0.41 |
+| tt_1v80_27 | 40 kOhm | 250.2 | 251.9 | 250.8 | 0.47 |
+| ss_1v62_m20 | 10 kOhm | 241.0 | 249.0 | 246.5 | 3.50 |
+| ss_1v62_m20 | 20 kOhm | 243.5 | 244.6 | 243.8 | 0.35 |
+| ss_1v62_m20 | 40 kOhm | 248.2 | 249.7 | 248.8 | 0.42 |
+| ff_1v98_85 | 10 kOhm | 245.1 | 253.6 | 247.9 | 3.76 |
+| ff_1v98_85 | 20 kOhm | 247.7 | 249.1 | 248.1 | 0.46 |
+| ff_1v98_85 | 40 kOhm | 252.5 | 254.4 | 253.2 | 0.53 |
 
-The comparator offset sigma over ten fixed-seed samples is listed below in mV (row comparator_offset, a budget of the project of at most 2.5 mV). It comes from the schematic, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC.
+The comparator offset sigma over ten fixed-seed samples is listed below in mV (row comparator_offset, a budget of the project of at most 2.5 mV). It comes from the schematic, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC.
 
 | Corner | Sigma |
 |---|---|
-| tt_1v80_27 | 1.34 (sigma of 10 samples) |
-| ss_1v62_m20 | 1.1 (sigma of 10 samples) |
-| ff_1v98_85 | 1.8 (sigma of 10 samples) |
+| tt_1v80_27 | 1.34 |
+| ss_1v62_m20 | 1.1 |
+| ff_1v98_85 | 1.8 |
 
-The output offset after the servo hand-over is given by the note "Servo hand-over at done" for ten fixed-seed samples of the channel testbench with the 20 kOhm sensor, with the core extracted and the other blocks from their schematics. These are that note's figures, not those of the sign-off run. They are listed below in mV.
+The output offset after the servo hand-over, with no signal at the release of `fast`, was simulated with ten fixed-seed samples of the channel with the 20 kOhm sensor at each corner. Row output_offset_mismatch reads the output 120 to 220 us after `done`, which is mostly the fast-mode null; row settled_offset_mismatch reads it at the normal-mode operating point, the servo's own null, which no time constant removes. The spread is listed below in mV. It comes from the schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC.
 
-| Corner | Nominal | Least | Greatest | Sigma | Samples outside the limit |
+| Row | Corner | Least | Greatest | Sigma | Samples outside the limit |
 |---|---|---|---|---|---|
-| tt_1v80_27 | 1.2 | -47.7 | 27.1 | 20.5 | 2 of 10 |
-| ss_1v62_m20 | 5.0 | -38.9 | 27.0 | 18.0 | 2 of 10 |
-| ff_1v98_85 | -0.9 | -53.4 | 28.9 | 22.2 | 2 of 10 |
+| output_offset_mismatch | tt_1v80_27 | -9.5 | 6.3 | 4.8 | 0 of 10 |
+| output_offset_mismatch | ss_1v62_m20 | -7.6 | 8.1 | 4.8 | 0 of 10 |
+| output_offset_mismatch | ff_1v98_85 | -7.9 | 7.5 | 5.0 | 0 of 10 |
+| settled_offset_mismatch | tt_1v80_27 | -12.8 | 6.7 | 5.3 | 0 of 10 |
+| settled_offset_mismatch | ss_1v62_m20 | -11.8 | 6.4 | 5.0 | 0 of 10 |
+| settled_offset_mismatch | ff_1v98_85 | -15.9 | 4.3 | 5.6 | 0 of 10 |
 
-Some samples lie outside the limit of row output_offset (at least -25 and at most 25 mV), which the sign-off run judges on the nominal die alone. The note attributes the spread to the random offset of the OTA's input pair and mirrors, and the servo removes it with its high-pass time constant.
+Every sample lies inside the limit of at least -25 and at most 25 mV.
 
 ## 7 Model records
 
@@ -232,35 +260,35 @@ The figures of this section come from the model of the channel, not from transis
 
 ### 7.1 Band noise
 
-The input-referred noise integrated over 500 Hz to 150 kHz and the spot noise at 20 kHz are listed below. They come from the model (make model-noise of commit 2bd02b6, 2026-12-21, model parameters from the model bench at each corner).
+The input-referred noise integrated over 500 Hz to 150 kHz and the spot noise at 20 kHz are listed below. They come from the model (make model-noise of commit 0705dc6, 2026-12-22, model parameters from the model bench at each corner).
 
 | Corner | Band noise (uV rms) | Spot noise at 20 kHz (nV/rtHz) |
 |---|---|---|
-| tt_1v80_27 | 5.44 | 10.5 |
-| ss_1v62_m20 | 5.07 | 9.82 |
-| ff_1v98_85 | 6.18 | 11.3 |
+| tt_1v80_27 | 5.57 | 10.4 |
+| ss_1v62_m20 | 4.77 | 9.72 |
+| ff_1v98_85 | 6.6 | 11.3 |
 
 ### 7.2 Linearity
 
-The THD of the differential output for a 10 kHz tone at the sensor is plotted below against the tone amplitude at the three corners, with 1% dashed. It comes from the model (make model-linearity of commit 2bd02b6, 2026-12-21, model parameters from the model bench at each corner).
+The THD of the differential output for a 10 kHz tone at the sensor is plotted below against the tone amplitude at the three corners, with 1% dashed. It comes from the model (make model-linearity of commit 0705dc6, 2026-12-22, model parameters from the model bench at each corner).
 
 ![THD against amplitude, model](plots/model_linearity.png)
 
-The largest amplitude given at which the THD stays under 1% is listed below, with the amplitude at which the THD reaches 1%, interpolated in log-log between the amplitudes given. Both come from the model (make model-linearity of commit 2bd02b6, 2026-12-21, model parameters from the model bench at each corner).
+The largest amplitude given at which the THD stays under 1% is listed below, with the amplitude at which the THD reaches 1%, interpolated in log-log between the amplitudes given. Both come from the model (make model-linearity of commit 0705dc6, 2026-12-22, model parameters from the model bench at each corner).
 
 | Corner | Largest amplitude under 1% THD (mV) | 1% THD reached near (mV) |
 |---|---|---|
-| tt_1v80_27 | 1 | 1.86 |
-| ss_1v62_m20 | 1 | 1.56 |
-| ff_1v98_85 | 2 | 2.19 |
+| tt_1v80_27 | 1 | 1.79 |
+| ss_1v62_m20 | 1 | 1.53 |
+| ff_1v98_85 | 1 | 1.99 |
 
 ### 7.3 Calibrated sensor voltage
 
-The sensor voltage after calibration is plotted below against the sensor resistance over 9.2 to 62.5 kOhm, with the limits of row calibration (200 and 265 mV). It comes from the model (make model-sensors of commit 2bd02b6, 2026-12-21, model parameters from the model bench at each corner).
+The sensor voltage after calibration is plotted below against the sensor resistance over 9.2 to 62.5 kOhm, with the limits of row calibration (200 and 265 mV). It comes from the model (make model-sensors of commit 0705dc6, 2026-12-22, model parameters from the model bench at each corner).
 
 ![Sensor voltage against sensor resistance, model](plots/model_sensors.png)
 
-The least and greatest sensor voltage at each corner are listed below. They come from the model (make model-sensors of commit 2bd02b6, 2026-12-21, model parameters from the model bench at each corner).
+The least and greatest sensor voltage at each corner are listed below. They come from the model (make model-sensors of commit 0705dc6, 2026-12-22, model parameters from the model bench at each corner).
 
 | Corner | Least (mV) | Greatest (mV) | Status |
 |---|---|---|---|
@@ -272,13 +300,13 @@ The least and greatest sensor voltage at each corner are listed below. They come
 
 ### 8.1 Gain and phase
 
-The gain and phase from the sensor to the differential output are plotted below against frequency at the three corners with the 20 kOhm sensor (testbench `ac`, AC analysis), with the band edges of 500 Hz and 150 kHz dashed. They come from the schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC.
+The gain and phase from the sensor to the differential output are plotted below against frequency at the three corners with the 20 kOhm sensor (testbench `ac`, AC analysis), with the band edges of 500 Hz and 150 kHz dashed. They come from the schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC.
 
 ![Gain and phase](plots/gain_phase.png)
 
 ### 8.2 Input noise
 
-The input-referred noise with the sensor shorted is plotted below against frequency at the three corners (testbench `noise`, .noise), with the band edges of 500 Hz and 150 kHz dashed. It comes from the schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC.
+The input-referred noise with the sensor shorted is plotted below against frequency at the three corners (testbench `noise`, .noise), with the band edges of 500 Hz and 150 kHz dashed. It comes from the schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC.
 
 ![Input noise spectrum](plots/input_noise_spectrum.png)
 
@@ -290,13 +318,13 @@ The same figures are listed below in nV/rtHz.
 
 | Corner | Total | Input stage | Second stage | Feedback OTA | Bias core |
 |---|---|---|---|---|---|
-| tt_1v80_27 | 10.7 | 9.92 | 3.09 | 1.78 | 1.61 |
-| ss_1v62_m20 | 10 | 9.28 | 2.98 | 1.85 | 1.38 |
-| ff_1v98_85 | 11.5 | 10.7 | 3.23 | 2.36 | 1.9 |
+| tt_1v80_27 | 10.8 | 9.92 | 3.07 | 2.56 | 1.41 |
+| ss_1v62_m20 | 9.99 | 9.28 | 2.97 | 1.93 | 1.09 |
+| ff_1v98_85 | 11.7 | 10.7 | 3.21 | 3.2 | 1.87 |
 
 ### 8.3 DAC technique
 
-The current noise at 20 kHz of the degenerated DAC at code 28 is plotted below against that of a bare-MOS array of equal current, gate area and typical headroom (testbench `dac_technique`, .noise). The bare array's thermal and flicker parts are shown beside its total. It comes from the schematic, dac_array extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC.
+The current noise at 20 kHz of the degenerated DAC at code 28 is plotted below against that of a bare-MOS array of equal current, gate area and typical headroom (testbench `dac_technique`, .noise). The bare array's thermal and flicker parts are shown beside its total. It comes from the schematic, dac_array extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC.
 
 ![DAC noise, degenerated against bare MOS](plots/dac_technique.png)
 
@@ -306,11 +334,11 @@ The same figures are listed below in pA/rtHz.
 |---|---|---|---|---|---|
 | tt_1v80_27 | 0.737 | 1.05 | 1.04 | 0.129 | 1.43 |
 | ss_1v62_m20 | 0.651 | 1.01 | 0.998 | 0.138 | 1.55 |
-| ff_1v98_85 | 0.845 | 1.09 | 1.09 | 0.122 | 1.29 |
+| ff_1v98_85 | 0.844 | 1.09 | 1.09 | 0.122 | 1.29 |
 
 ### 8.4 Calibration
 
-The sensor voltage and the DAC code through the search are plotted below at tt_1v80_27 for the three sensors (testbench `channel`, transient). It comes from the schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 2bd02b6, 2026-12-21 05:36 UTC.
+The sensor voltage and the DAC code through the search are plotted below at tt_1v80_27 for the three sensors (testbench `channel`, transient). It comes from the schematic, dac_array and input_stage extracted, signoff run of cacmar at commit 0705dc6, 2026-12-22 01:34 UTC.
 
 ![Calibration transient](plots/calibration.png)
 

@@ -27,19 +27,19 @@ The reference is four pfet_01v8 of 6/10 um with their drains on `vbr`. MNC sinks
 
 ## 4 Result
 
-The figures below are from `signoff sim` of the benches named, with the OTA as a schematic, the core extracted and the nominal die, at the commit that made the repair. `excursion_mv` includes the glitch at the release of `fast` (about 18 to 24 mV for well under a microsecond), which the landed OTA shows too. `drift_mv` is the largest output from 10 us after `done` on. The cases marked not run were left to the sign-off run, whose rows hold 10 and 40 kOhm at every corner.
+The figures below are from the sign-off run in CI of commit 0705dc6 (2026-12-22), with the OTA as a schematic and the core extracted, and the 20 kOhm lines from `signoff sim` of the `powerup` bench at the same commit. `excursion_mv` includes the glitch at the release of `fast` (about 18 to 24 mV for well under a microsecond), which the landed OTA shows too. `drift_mv` is the largest output from 10 us after `done` on.
 
 | Figure | tt_1v80_27 | ss_1v62_m20 | ff_1v98_85 |
 |---|---|---|---|
 | `servo_bias` `tail_ratio` | 1.000 | 1.000 | 1.000 |
-| `powerup` `excursion_mv`, 10 kOhm | 21.0 | not run | 22.2 |
+| `powerup` `excursion_mv`, 10 kOhm | 21.0 | 17.8 | 22.2 |
 | `powerup` `excursion_mv`, 20 kOhm | 21.7 | 18.3 | 23.1 |
-| `powerup` `excursion_mv`, 40 kOhm | not run | 18.6 | 23.8 |
-| `powerup` `drift_mv`, 10 kOhm | 10.3 | not run | 16.9 |
+| `powerup` `excursion_mv`, 40 kOhm | 22.2 | 18.6 | 23.8 |
+| `powerup` `drift_mv`, 10 kOhm | 10.3 | 4.8 | 16.9 |
 | `powerup` `drift_mv`, 20 kOhm | 8.8 | 3.9 | 14.7 |
-| `powerup` `drift_mv`, 40 kOhm | not run | 2.5 | 10.5 |
-| `bias_loop` `margin_reset`, ten samples (deg) | not run | not run | 69.7 to 72.8 |
+| `powerup` `drift_mv`, 40 kOhm | 5.9 | 2.5 | 10.5 |
+| `bias_loop` `margin_reset`, ten samples (deg) | 73.1 to 76.0 | 76.1 to 78.9 | 69.7 to 72.8 |
 
-At ss_1v62_m20 the tail current is within 1% of its operating value about 830 us after the ramp, and the tail mirror's gate is the last node to settle. The drift that remains after `done` comes from `vcasn` and `irep`, which the trials disturb through the input stage while `vop` swings to a rail, and which the replica filter then passes on to `von`.
+In a scratch copy of the `servo_bias` bench that saves the tail current through the ramp, the tail current at ss_1v62_m20 is within 1% of its operating value about 830 us after the ramp, and the tail mirror's gate is the last node to settle. The drift that remains after `done` comes from `vcasn` and `irep`, which the trials disturb through the input stage while `vop` swings to a rail, and which the replica filter then passes on to `von`.
 
 One run of the `powerup` bench takes about 6 CPU minutes, most of it in the 3 ms of clock after `done`. `servo_bias` takes about 13 s and `bias_loop` about 20 s a sample.
