@@ -35,13 +35,13 @@ The gate noise is what remains of the input stage bench's output noise, referred
 
 ## 3 Agreement with the transistors
 
-The model bench runs `benches/model/channel.sp` twice, with the transistor channel and with the model, each with the 20 kOhm sensor at code 11 and a tone in series with the sensor, and prints the difference of the gains at 10 kHz as `gain_error` for the specification's 0.5 dB limit, and at 1 kHz and 150 kHz as `gain_error_1k` and `gain_error_150k` for the project's rows model_gain_1k and model_gain_150k, held to the same limit at every corner. Runs of the model bench by `signoff sim` at each corner, on the sources of the commit that adds the model (transistor channel with the core extracted), gave the figures in the table below.
+The model bench runs `benches/model/channel.sp` twice, with the transistor channel and with the model, each with the 20 kOhm sensor at code 11 and a tone in series with the sensor, and prints the difference of the gains at 10 kHz as `gain_error` for the specification's 0.5 dB limit, and at 1 kHz and 150 kHz as `gain_error_1k` and `gain_error_150k` for the project's rows model_gain_1k and model_gain_150k, held to the same limit at every corner. The model bench of the sign-off run in CI of commit 0705dc6 (2026-12-22, transistor channel with the core extracted and the other blocks from their schematics) gave the figures in the table below.
 
-| Corner | Transistors | Model | Error |
-|---|---|---|---|
-| tt_1v80_27 | 39.37 dB | 39.44 dB | 0.067 dB |
-| ss_1v62_m20 | 39.15 dB | 39.21 dB | 0.067 dB |
-| ff_1v98_85 | 39.42 dB | 39.49 dB | 0.070 dB |
+| Corner | Transistors at 10 kHz | Model at 10 kHz | Error at 1 kHz | Error at 10 kHz | Error at 150 kHz |
+|---|---|---|---|---|---|
+| tt_1v80_27 | 39.46 dB | 39.61 dB | 0.19 dB | 0.15 dB | 0.22 dB |
+| ss_1v62_m20 | 39.22 dB | 39.35 dB | 0.18 dB | 0.13 dB | 0.21 dB |
+| ff_1v98_85 | 39.51 dB | 39.67 dB | 0.21 dB | 0.17 dB | 0.23 dB |
 
 Two further comparisons were run once at tt_1v80_27, outside CI. A 300 us transient of the transistor channel (core extracted) with a 10 kHz tone of 1 mV and of 5 mV gave a THD of 0.53% and 2.60% at the differential output, against 0.54% and 2.65% from the model. The distortion is mostly the second harmonic of the input device, which runs near weak inversion. A `.noise` run of the input stage bench gave 89 nV/rtHz at 1 kHz and 10.7 nV/rtHz at 20 kHz referred to `sense`, against 96 and 10.4 nV/rtHz from the model.
 
