@@ -4,8 +4,9 @@ Cacmar OTA bias loop, phase margin after done and in reset
 * ----------------------------------------------------------------------------
 * The loop is opened between the reference drain and the gate of the
 * follower with a voltage and a current injection (Middlebrook), so the
-* operating point stays closed. In reset (fast high, done low) the follower
-* also drives the 14 pF line of the P units, the loop's slowest case.
+* operating point stays closed. With fast high and done low, as in reset and
+* the settle count, the follower also drives the 14 pF line of the P units,
+* the loop's slowest case. The die is nominal unless the row runs samples.
 
 .include $ROOT/spice/cacmar.sp
 .param rsensor = 20k

@@ -20,7 +20,7 @@ C {opin.sym} -360 -460 0 0 {name=p11 lab=vbr}
 C {ipin.sym} -360 -420 0 0 {name=p12 lab=vbr_follower}
 C {ipin.sym} -360 -380 0 0 {name=p13 lab=cmp_enable}
 T {vbr and vbr_follower are joined one level up;
-the stability bench opens the bias loop there} -560 -400 0 0 0.25 0.25 {}
+the bias_loop bench opens the loop there} -560 -400 0 0 0.25 0.25 {}
 T {bias from the core} -400 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -400 0 0 {name=MB[4:0] L=4 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -430 0 1 {name=l301 lab=iota}
